@@ -1,0 +1,36 @@
+* loop gain of tfb_amp, loop broken at inn
+.param tramp=1u pdlevel=0
+.include $ROOT/benches/tester.inc
+.include $ROOT/spice/tfb_amp.spice
+
+Vin insrc 0 1.0
+Rin insrc inp 1k
+Xdut vdd vddo 0 inp inn out iref pd iqmon vgmon atest tbus_p tbus_n tfb_amp
+Rload out vlr 5k
+Cload out vlr 20p
+
+* break the loop for AC only
+Lbreak out innfb 1T
+Rinn innfb inn 1k
+Cbreak inn acsrc 1T
+Vac acsrc 0 DC 0 AC 1
+
+.control
+save v(out) v(inn)
+op
+ac dec 40 1k 1G
+
+* return ratio and its phase
+let loopgain = -v(out)/v(inn)
+let gain_db = db(loopgain)
+let phase_deg = 180/pi*cph(loopgain)
+meas ac dc_gain_db find gain_db at=1k
+meas ac ugf_hz when gain_db=0
+meas ac phase_ugf find phase_deg when gain_db=0
+let pm_deg = 180 + phase_ugf
+let ugf_mhz = ugf_hz/1e6
+echo "pm_deg = $&pm_deg"
+echo "ugf_mhz = $&ugf_mhz"
+echo "dc_gain_db = $&dc_gain_db"
+.endc
+.end

@@ -1,0 +1,20 @@
+* tfb_amp two-stage class-AB amplifier
+
+.subckt tfb_amp vdd vddo vss inp inn out iref pd iqmon vgmon atest tbus_p tbus_n
+
+Xbias vdd vss iref pdi pdbi nbias pbias pstack nstack tfb_bias
+Xinput vdd vss inp inn gp gn nbias pbias tfb_input
+Xcore vdd vddo vss gp gn out pstack nstack iqrep tfb_core
+Xcomp vss gp gn out tfb_comp
+Xctrl vdd vddo vss pd iqmon vgmon pdi pdbi gp gn iqrep atest tbus_p tbus_n tfb_ctrl
+
+* estimated wire loads
+Cwgp gp vss 40f
+Cwgn gn vss 40f
+Cwout out vss 60f
+Cwps pstack vss 10f
+Cwns nstack vss 10f
+Cwinp inp vss 10f
+Cwinn inn vss 10f
+
+.ends tfb_amp

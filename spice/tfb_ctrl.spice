@@ -1,0 +1,44 @@
+* tfb_ctrl mode control
+
+.subckt tfb_ctrl vdd vddo vss pd iqmon vgmon pdi pdbi gp gn iqrep atest tbus_p tbus_n
+
+* power-down buffer
+XPDN1 pdbi pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static logic
+XPDP1 pdbi pd vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, leaks 15 nA at L=0.15 in ff at 125 C
+XPDN2 pdi pdbi vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static logic
+XPDP2 pdi pdbi vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long for leakage
+
+* output gate pulls
+XPULLP gp pdbi vddo vddo sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pA when off, 7 kOhm on in ss, about 2 fF on gp
+XPULLN gn pdi vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pA when off, 2 kOhm on in ss, about 1 fF on gn
+
+* current monitor enable
+XIQN1 iqmon_bar iqmon vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static logic
+XIQP1 iqmon_bar iqmon vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long for leakage
+XIQN2 iqmon_buf iqmon_bar vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static logic
+XIQP2 iqmon_buf iqmon_bar vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long for leakage
+
+* current monitor switch
+* The pfet carries the current near 1.0 V in ss at -40 C, where the nfet is nearly off.
+XIQSN iqrep iqmon_buf atest vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ helps at tt and ff only
+XIQSP iqrep iqmon_bar atest vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1.8 kOhm at 1.0 V worst case, 9 mV drop at 5 uA
+
+* gate monitor enable
+XVGN1 vgmon_bar vgmon vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static logic
+XVGP1 vgmon_bar vgmon vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long for leakage
+XVGN2 vgmon_buf vgmon_bar vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static logic
+XVGP2 vgmon_buf vgmon_bar vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long for leakage
+
+* gate monitor series resistors
+XRGP gp gp_series vss sky130_fd_pr__res_high_po W=0.35 L=19.13 $ 20 kOhm, narrowest for least capacitance on gp
+XRGN gn gn_series vss sky130_fd_pr__res_high_po W=0.35 L=19.13 $ 20 kOhm, narrowest for least capacitance on gn
+
+* gate monitor switches
+* The pfets use L=1 because in power-down gp sits at vddo with zero gate drive, and a short
+* low-threshold pfet would leak about 1 uA into the bus at ff, 125 C.
+XVGSNP gp_series vgmon_buf tbus_p vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries the low end, 5 kOhm at 0.6 V worst case
+XVGSPP gp_series vgmon_bar tbus_p vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ carries the high end, 21 kOhm at 0.97 V in ss at -40 C, under 0.1 uA off in ff at 125 C
+XVGSNN gn_series vgmon_buf tbus_n vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the gp path to match its error
+XVGSPN gn_series vgmon_bar tbus_n vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the gp path to match its error
+
+.ends tfb_ctrl
