@@ -5,6 +5,7 @@ PYTHON ?= python3
 CONFIG := signoff/troughfree.toml
 CORE_CONFIG := signoff/tfb_core.toml
 BENCHES := quiescent loop thd drive startup powerdown follow
+CORE_BENCHES := core_quiescent core_distortion
 CORNER ?= tt
 
 .PHONY: all sim test check signoff pending clean
@@ -17,8 +18,10 @@ sim:
 		echo "== $$bench at $(CORNER)"; \
 		$(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
 	done
-	@echo "== core_quiescent at $(CORNER)"
-	@$(SIGNOFF) sim $(CORE_CONFIG) core_quiescent --corner $(CORNER)
+	@for bench in $(CORE_BENCHES); do \
+		echo "== $$bench at $(CORNER)"; \
+		$(SIGNOFF) sim $(CORE_CONFIG) $$bench --corner $(CORNER) || exit 1; \
+	done
 
 test:
 	$(PYTHON) -m pytest -q -p no:cacheprovider --junitxml=build/tests.xml tests

@@ -3,68 +3,15 @@
 
 import argparse
 import math
-import os
-import sys
 
 import numpy as np
+
+from wrdata import data_path, fail, progress, read_table
 
 DATA_FILE = "thd.dat"
 COLUMNS = 2
 PERIOD_TOLERANCE = 1e-3
 STEP_TOLERANCE = 1e-2
-
-
-def fail(reason):
-    print(f"thd_fft: {reason}", file=sys.stderr)
-    sys.exit(1)
-
-
-def progress(message):
-    print(f"thd_fft: {message}", file=sys.stderr)
-
-
-def is_number(token):
-    try:
-        float(token)
-    except ValueError:
-        return False
-    return True
-
-
-def read_table(path, columns):
-    # Read the wrdata table
-    try:
-        with open(path, encoding="ascii") as stream:
-            lines = [line.split() for line in stream if line.strip()]
-    except OSError as error:
-        fail(f"cannot read {path}: {error.strerror}")
-    except UnicodeDecodeError:
-        fail(f"{path} is not a text table")
-    if not lines:
-        fail(f"{path} is empty")
-
-    # Check the header line
-    header = lines[0]
-    if all(is_number(token) for token in header):
-        fail(f"{path} has no header line of column names")
-    rows = lines[1:]
-    if not rows:
-        fail(f"{path} has a header but no data rows")
-
-    # Parse the rows by position
-    table = np.empty((len(rows), columns))
-    for index, tokens in enumerate(rows):
-        line_number = index + 2
-        if len(tokens) != columns:
-            fail(f"{path} line {line_number} has {len(tokens)} columns, expected {columns}")
-        try:
-            table[index] = [float(token) for token in tokens]
-        except ValueError:
-            fail(f"{path} line {line_number} has a value that is not a number")
-        if not np.all(np.isfinite(table[index])):
-            fail(f"{path} line {line_number} has a value that is not finite")
-    progress(f"read {len(rows)} rows of {' '.join(header)} from {path}")
-    return table
 
 
 def parse_arguments():
@@ -79,12 +26,7 @@ def parse_arguments():
     if arguments.harmonics < 2:
         fail(f"--harmonics must be 2 or more, got {arguments.harmonics}")
 
-    # Resolve the data file
-    if arguments.path is None:
-        run_folder = os.environ.get("SIGNOFF_DIR")
-        if not run_folder:
-            fail("SIGNOFF_DIR is not set and no data file was given")
-        arguments.path = os.path.join(run_folder, DATA_FILE)
+    arguments.path = data_path(arguments.path, DATA_FILE)
     return arguments
 
 

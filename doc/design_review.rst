@@ -60,7 +60,7 @@ The plan was broken by reviewers who saw only the requirements and the plan, and
    * - SR-2
      - With the 5 kOhm ladder to vss the output sources a DC current, so MNO, and the replica MNR that copies it, carry the idle current and not IQ. The tester then reads IQ at a third to a half of its value.
      - medium
-     - Not fixed yet. The replica must take its gate from a copy of the class-AB control that carries no load.
+     - Not fixed yet. A run at ff_hot with ``iqmon`` high and the load to vss gave 5.25 uA at ``atest`` against 8.16 uA (IQ/20) with the load at 1.0 V, so the case holds. The replica must take its gate from a copy of the class-AB control that carries no load, which changes the architecture and needs its own review first.
      - still open: ``iq_replica_load`` in ``signoff/pending``; the ``testmodes`` bench must also run with 5 kOhm from ``out`` to vss
    * - SR-3
      - A start-up figure taken as the last exit from the bands passes a circuit that settles and then leaves its operating point for good.

@@ -2,35 +2,23 @@
 
 import math
 import os
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-SCRIPT = Path(__file__).resolve().parents[1] / "benches" / "startup_settle.py"
+from bench_scripts import read_figures, run_script
+
 STEP = 0.1e-6
 IN_BAND = 150e-6
 HEADER = "time v(out) v(in) i(vvddo) trise"
 
 
 def run(*arguments, environment=None):
-    return subprocess.run(
-        [sys.executable, str(SCRIPT), *map(str, arguments)],
-        capture_output=True,
-        text=True,
-        env=environment,
-        timeout=60,
-    )
+    return run_script("startup_settle.py", *arguments, environment=environment)
 
 
 def figures(result):
-    assert result.returncode == 0, result.stderr
-    values = {}
-    for line in result.stdout.splitlines():
-        name, value = line.split(" = ")
-        values[name] = float(value)
+    values = read_figures(result)
     assert set(values) == {"settle_us", "iq_final_ua"}
     return values
 

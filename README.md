@@ -75,5 +75,5 @@ You need the sign-off command `signoff`, which is installed on the project's mac
 | `spice/` | one hand-written subcircuit for each block, and the two levels above |
 | `benches/` | ngspice testbenches, the shared tester pins, and the two measurement scripts (THD and start-up settling) |
 | `signoff/` | configurations, the locked limits and the pending list |
-| `tests/` | tests of the measurement scripts, and the planted faults |
+| `tests/` | tests of the measurement scripts and of the netlist rules, and the planted faults |
 | `doc/` | design review findings and design notes |
