@@ -34,9 +34,8 @@ Every figure below comes from one run of `signoff run signoff/troughfree.toml` (
 | Tracking error, 0.8 to 1.25 V, typical | at most 5 mV | 2.07 mV | tt | schematic |
 | Tracking error, 0.8 to 1.25 V | at most 5 mV | 3.44 mV | ff_hot | schematic |
 | Power-down supply current at 125 C (stretch) | at most 1000 nA | 6426 nA, missed | ff_hot | schematic |
-| Core IQ alone, bench bias currents | 50 to 200 uA | 99.0 to 150.3 uA | ss_cold, ff_hot | schematic, no layout yet |
 
-The model, the test register, its flow and the core layout are not built yet. Their rows stand open in `signoff/pending`, which CI prints.
+The core alone, fed with bench stack and floating currents, gives IQ of 99.0 uA at ss_cold to 150.3 uA at ff_hot on the schematic (`signoff sim signoff/tfb_core.toml core_quiescent` at each corner). Its row in `signoff/tfb_core.toml` waits for the layout. The model, the test register, its flow and the core layout are not built yet. Their rows stand open in `signoff/pending`, which CI prints.
 
 ## Using it
 
