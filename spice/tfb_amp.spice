@@ -9,6 +9,7 @@ Xcomp vss gp gn out tfb_comp
 Xctrl vdd vddo vss pd iqmon vgmon pdi pdbi gp gn iqrep atest tbus_p tbus_n tfb_ctrl
 
 * estimated wire loads
+* Rough values before layout, with out and the gates as the longest nets.
 Cwgp gp vss 40f
 Cwgn gn vss 40f
 Cwout out vss 60f
