@@ -1,11 +1,5 @@
 * open-loop distortion of tfb_core
-Vdd vdd 0 {vdd}
-Vmddo vddo 0 {vdd}
-
-* bench stack and floating currents
-Ipstack pstack 0 5u
-Instack vdd nstack 5u
-Ign gn 0 10u
+.include $ROOT/benches/core_fixture.inc
 
 * gate drive and load
 Vgp gp 0 DC 1.2 SIN(1.2 0.03 100k)
@@ -13,8 +7,6 @@ Vlr vlr 0 1.0
 Vmload out outl 0
 Rload outl vlr 1k
 Cload outl vlr 20p
-Vrep iqrep 0 1.0
-Xdut vdd vddo 0 gp gn out pstack nstack iqrep tfb_core
 
 .control
 save v(out) i(Vmload)

@@ -1,17 +1,9 @@
 * quiescent current of tfb_core alone
-Vdd vdd 0 {vdd}
-Vmddo vddo 0 {vdd}
+.include $ROOT/benches/core_fixture.inc
 
-* bench stack and floating currents
-Ipstack pstack 0 5u
-Instack vdd nstack 5u
+* gate held, output held at 1.0 V
 Vgp gp 0 1.2
-Ign gn 0 10u
-
-* output held at 1.0 V, replica to the tester level
 Vout out 0 1.0
-Vrep iqrep 0 1.0
-Xdut vdd vddo 0 gp gn out pstack nstack iqrep tfb_core
 
 .control
 save i(Vout) i(Vmddo) v(gn)
