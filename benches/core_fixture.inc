@@ -9,6 +9,5 @@ Ipstack pstack 0 5u
 Instack vdd nstack 5u
 Ign gn 0 10u
 
-* replica at the tester level
-Vrep iqrep 0 1.0
-Xdut vdd vddo 0 gp gn out pstack nstack iqrep tfb_core
+* header held on
+Xdut vdd vddo 0 gp gn out pstack nstack vddh 0 tfb_core

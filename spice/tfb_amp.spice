@@ -4,9 +4,9 @@
 
 Xbias vdd vss iref pdi pdbi nbias pbias pstack nstack tfb_bias
 Xinput vdd vss inp inn gp gn nbias pbias tfb_input
-Xcore vdd vddo vss gp gn out pstack nstack iqrep tfb_core
+Xcore vdd vddo vss gp gn out pstack nstack vddh hdrg tfb_core
 Xcomp vss gp gn out tfb_comp
-Xctrl vdd vddo vss pd iqmon vgmon pdi pdbi gp gn iqrep atest tbus_p tbus_n tfb_ctrl
+Xctrl vdd vddo vss pd iqmon vgmon pdi pdbi hdrg vddh gp gn ren renb iqrep atest tbus_p tbus_n tfb_ctrl
 
 * estimated wire loads
 * Rough values before layout, with out and the gates as the longest nets.

@@ -1,13 +1,17 @@
 * tfb_core output stage and class-AB control
 
-.subckt tfb_core vdd vddo vss gp gn out pstack nstack iqrep
+.subckt tfb_core vdd vddo vss gp gn out pstack nstack vddh hdrg
+
+* power-down header
+XMPH vddh hdrg vddo vddo sky130_fd_pr__pfet_01v8 L=0.35 W=4000 nf=200 ad=1160 as=1160 pd=4116 ps=4116 $ under 10 mV at 4.4 mA, 0.01 nA/um off at ff and 125 C
 
 * output pair
-XMPO out gp vddo vddo sky130_fd_pr__pfet_01v8_lvt L=0.75 W=420 nf=20 ad=121.8 as=121.8 pd=432 ps=432 $ 20 MP5 units, 4.2 mA in triode at ss_hot, the tightest drive row
+XMPO out gp vddh vddo sky130_fd_pr__pfet_01v8_lvt L=0.75 W=500 nf=20 ad=145 as=145 pd=512 ps=512 $ 20 MP5 units, grown with MP5 for the header drop at ss_hot
 XMNO out gn vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=160 nf=20 ad=46.4 as=46.4 pd=172 ps=172 $ 20 MN7 units, matched L to MN7, 13 mA in triode at ss_hot
 
 * PMOS stack
-XMP5 pmid pmid vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.75 W=21 nf=1 ad=6.09 as=6.09 pd=42.6 ps=42.6 $ one MPO unit, L=0.75 halves the DIBL drift of L=0.5
+* MP5 sits among the fingers of MPO in its well, so its body is vddo while its source stays on vdd.
+XMP5 pmid pmid vdd vddo sky130_fd_pr__pfet_01v8_lvt L=0.75 W=25 nf=1 ad=7.25 as=7.25 pd=50.6 ps=50.6 $ one MPO unit, L=0.75 halves the DIBL drift of L=0.5
 XMP6 pstack pstack pmid pmid sky130_fd_pr__pfet_01v8_lvt L=1 W=100 nf=10 ad=29 as=29 pd=112 ps=112 $ twin of MPF, own well keeps 0.28 V for the sink at ss_cold
 
 * NMOS stack
@@ -17,8 +21,5 @@ XMN8 nstack nstack nmid vss sky130_fd_pr__nfet_01v8_lvt L=1 W=100 nf=10 ad=29 as
 * floating pair
 XMPF gn pstack gp gp sky130_fd_pr__pfet_01v8_lvt L=1 W=100 nf=10 ad=29 as=29 pd=112 ps=112 $ matches MP6, well tied to its source like MP6
 XMNF gp nstack gn vss sky130_fd_pr__nfet_01v8_lvt L=1 W=100 nf=10 ad=29 as=29 pd=112 ps=112 $ matches MN8
-
-* quiescent replica
-XMNR iqrep gn vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ one MNO unit, IQ/20
 
 .ends tfb_core
