@@ -7,6 +7,7 @@ Xinput vdd vss inp inn gp gn nbias pbias tfb_input
 Xcore vdd vddo vss gp gn out pstack nstack vddh hdrg tfb_core
 Xcomp vss gp gn out tfb_comp
 Xctrl vdd vddo vss pd iqmon vgmon pdi pdbi hdrg vddh gp gn ren renb iqrep atest tbus_p tbus_n tfb_ctrl
+Xreplica vdd vss inp nbias pbias ren renb iqrep tfb_replica
 
 * estimated wire loads
 * Rough values before layout, with out and the gates as the longest nets.
