@@ -464,10 +464,10 @@ def build(devices):
         for net, scope, f0, f1 in band.sd_spec:
             y0 = lo + snap(span * f0) + (0 if f0 == 0 else TRACK_GAP // 2)
             y1 = lo + snap(span * f1) - (0 if f1 == 1 else TRACK_GAP // 2)
-            tracks.append(track_for(band, net, scope, y0, y1, channel_x1, vss_strap))
+            tracks.append(track_for(band, net, scope, y0, y1, channel_x1, vss_strap, strap_x))
         for k, (net, scope) in enumerate(band.gate_spec):
             y0 = dy + band.y_bar + 100 + k * GATE_PITCH
-            tracks.append(track_for(band, net, scope, y0, y0 + GATE_TRACK, channel_x1, vss_strap))
+            tracks.append(track_for(band, net, scope, y0, y0 + GATE_TRACK, channel_x1, vss_strap, strap_x))
     for track in tracks:
         if track.y1 - track.y0 < 420:
             raise SystemExit(f"tfb_core.py: the {track.net} track of band {track.band.name} is "
@@ -536,13 +536,14 @@ def band_tracks(tracks, band, net):
     return [track for track in tracks if track.band is band and track.net == net]
 
 
-def track_for(band, net, scope, y0, y1, channel_x1, vss_strap):
+def track_for(band, net, scope, y0, y1, channel_x1, vss_strap, strap_x):
     y0, y1 = snap(y0), snap(y1)
     if scope is None:
         x0 = band.left
     else:
         x0 = band.group_outer[scope][0]
-    x1 = channel_x1
+    # a track ends at its net's strap, or at the channel's right edge where its port is labelled
+    x1 = strap_x[net][1] if net in strap_x else channel_x1
     if net == "vss":
         x0, x1 = vss_strap[0], band.right
     if scope == "MPH":
