@@ -45,7 +45,7 @@ GRID = 5
 SD = 290            # source or drain strip: 60 gate to licon, 170 licon, 60 licon to gate or diffusion end
 CUT = {"licon": (170, 170), "mcon": (170, 190), "via1": (150, 170), "via2": (200, 200), "via3": (200, 200)}
 ENDCAP = 130        # poly past the diffusion (poly.8)
-M1_STRIP = 300      # metal 1 over a source or drain strip
+M1_STRIP = 300      # narrowest metal 1 over a source or drain strip
 BAR_GAP = 250       # diffusion top to the gate poly bar
 BAR = 330           # height of the poly bar, its li and the bottom of the metal 1 gate pad
 BAR_MIN_W = 410     # a poly bar holds at least one licon with 80 of poly round it
@@ -256,6 +256,11 @@ class Unit:
         self.width = nf * (length + SD) + SD
         self.x0 = None
 
+    @property
+    def strip_w(self):
+        """Metal 1 over a source or drain strip: as wide as the gate pitch leaves room for, 0.3 to 0.6 um."""
+        return max(M1_STRIP, min(600, (self.length + 10) // 10 * 10))
+
     def strip_x(self, k):
         return self.x0 + k * (self.length + SD)
 
@@ -390,7 +395,7 @@ def draw_unit(canvas, unit, band, dx, dy, pmos):
         for cy in spread(max(li_y0, dy + 60), min(li_y1, dy + band.wmax - 60), *CUT["mcon"]):
             canvas.box("mcon", sx + 60, cy, sx + 230, cy + 170)
         cx = sx + SD // 2
-        canvas.box("m1", cx - M1_STRIP // 2, dy, cx + M1_STRIP // 2, dy + band.wmax)
+        canvas.box("m1", cx - unit.strip_w // 2, dy, cx + unit.strip_w // 2, dy + band.wmax)
     if unit.dummy:
         # all of a dummy's metal 1 is one piece, down to the guard ring below
         canvas.box("m1", x0, dy + band.inner_bottom - RING_W, x0 + unit.width, pad_top)
@@ -482,9 +487,10 @@ def build(devices):
                     continue
                 for k in range(unit.nf + 1):
                     cx = unit.strip_x(k) + band.dx + SD // 2
+                    half = unit.strip_w // 2
                     for track in band_tracks(tracks, band, unit.strip_net(k)):
-                        if track.x0 <= cx - 150 and cx + 150 <= track.x1 and track.y1 <= band.dy + band.wmax:
-                            canvas.cuts("via1", cx - 75, track.y0, cx + 75, track.y1, inset_y=85)
+                        if track.x0 <= cx - half and cx + half <= track.x1 and track.y1 <= band.dy + band.wmax:
+                            canvas.cuts("via1", cx - half, track.y0, cx + half, track.y1, inset_x=60, inset_y=85)
                 ux0 = unit.x0 + band.dx
                 for track in band_tracks(tracks, band, unit.gate):
                     if track.y0 > band.dy + band.y_bar and track.x0 <= ux0 and ux0 + unit.width <= track.x1:
