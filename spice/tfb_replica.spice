@@ -28,12 +28,13 @@ XMBS1 gn nbias_local bsmid vss sky130_fd_pr__nfet_01v8 L=4 W=10 nf=1 ad=2.9 as=2
 XMBS2 bsmid nbias_local vss vss sky130_fd_pr__nfet_01v8 L=4 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ second unit of the bottom sink
 
 * stack currents
-* Both stacks run at 1/10 of the main stack current, so MN7's copy stays above the kit's
-* minimum width. Each stack pair and its partners keep the main stage's densities.
+* The PMOS stack runs at 1/10 of the main stack current and the NMOS stack at 1/5, so
+* MN7's copy stays above the kit's minimum width and its source is one whole pbias unit.
+* Two pbias units in series run up to 5 percent high when hot. Every stack device and its
+* translinear partner keep the main stage's densities.
 XMPS1 pstack nbias_local psmid vss sky130_fd_pr__nfet_01v8 L=4 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ nbias unit, two in series sink 0.5 uA
 XMPS2 psmid nbias_local vss vss sky130_fd_pr__nfet_01v8 L=4 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ second unit of the stack sink
-XMNS1 nsmid pbias_local vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ pbias unit, two in series source 0.5 uA
-XMNS2 nstack pbias_local nsmid vdd sky130_fd_pr__pfet_01v8 L=2 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ second unit of the stack source
+XMNS nstack pbias_local vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one pbias unit sources 1 uA
 
 * stack holds
 XPSON pstack ren vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the floating PMOS off
@@ -50,9 +51,11 @@ XMP6A pstack pstack pmid pmid sky130_fd_pr__pfet_01v8_lvt L=1 W=5 nf=1 ad=1.45 a
 XMP6B pstack pstack pmid pmid sky130_fd_pr__pfet_01v8_lvt L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ second half of MP6
 
 * NMOS stack
-XMN7 nmid nmid vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ 0.5 uA at MN7 density, one MNO unit
-XMN8A nstack nstack nmid vss sky130_fd_pr__nfet_01v8_lvt L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ MNF size, two carry the stack at MN8 density
-XMN8B nstack nstack nmid vss sky130_fd_pr__nfet_01v8_lvt L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ second half of MN8
+XMN7 nmid nmid vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ 1 uA at MN7 density, one MNO unit
+XMN8A nstack nstack nmid vss sky130_fd_pr__nfet_01v8_lvt L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ MNF size, four carry the stack at MN8 density
+XMN8B nstack nstack nmid vss sky130_fd_pr__nfet_01v8_lvt L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ second quarter of MN8
+XMN8C nstack nstack nmid vss sky130_fd_pr__nfet_01v8_lvt L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ third quarter of MN8
+XMN8D nstack nstack nmid vss sky130_fd_pr__nfet_01v8_lvt L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ fourth quarter of MN8
 
 * floating pair
 XMPF gn pstack gp gp sky130_fd_pr__pfet_01v8_lvt L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 0.25 uA, 1/20 of MPF
@@ -70,29 +73,19 @@ XMPO7 out gp vddh vdd sky130_fd_pr__pfet_01v8_lvt L=0.75 W=2.5 nf=1 ad=0.725 as=
 XMPO8 out gp vddh vdd sky130_fd_pr__pfet_01v8_lvt L=0.75 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ MP5 unit
 XMPO9 out gp vddh vdd sky130_fd_pr__pfet_01v8_lvt L=0.75 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ MP5 unit
 
-* output NMOS, ten MN7 units
-XMNO0 out gn vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ MN7 unit
-XMNO1 out gn vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ MN7 unit
-XMNO2 out gn vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ MN7 unit
-XMNO3 out gn vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ MN7 unit
-XMNO4 out gn vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ MN7 unit
-XMNO5 out gn vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ MN7 unit
-XMNO6 out gn vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ MN7 unit
-XMNO7 out gn vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ MN7 unit
-XMNO8 out gn vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ MN7 unit
-XMNO9 out gn vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ MN7 unit
+* output NMOS, five MN7 units
+XMNO0 out gn vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ MN7 unit
+XMNO1 out gn vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ MN7 unit
+XMNO2 out gn vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ MN7 unit
+XMNO3 out gn vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ MN7 unit
+XMNO4 out gn vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ MN7 unit
 
 * monitor NMOS, a copy of the output NMOS
-XMNM0 iqrep gn vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ MN7 unit
-XMNM1 iqrep gn vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ MN7 unit
-XMNM2 iqrep gn vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ MN7 unit
-XMNM3 iqrep gn vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ MN7 unit
-XMNM4 iqrep gn vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ MN7 unit
-XMNM5 iqrep gn vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ MN7 unit
-XMNM6 iqrep gn vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ MN7 unit
-XMNM7 iqrep gn vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ MN7 unit
-XMNM8 iqrep gn vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ MN7 unit
-XMNM9 iqrep gn vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ MN7 unit
+XMNM0 iqrep gn vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ MN7 unit
+XMNM1 iqrep gn vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ MN7 unit
+XMNM2 iqrep gn vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ MN7 unit
+XMNM3 iqrep gn vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ MN7 unit
+XMNM4 iqrep gn vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ MN7 unit
 
 * gate parks
 XPULLP gp ren vddh vdd sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gp collapses with vddh behind the header, as in power-down
