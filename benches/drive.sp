@@ -12,13 +12,19 @@ Xdut vdd vddo 0 inp inn out iref pd iqmon vgmon atest tbus_p tbus_n tfb_amp
 Vforce out 0 {vdd-0.3}
 
 .control
-save i(Vforce)
+save i(Vforce) v(vddo) v(xdut.vddh)
 
 * source with out 0.3 V below vdd
 tran 10n 10u
 meas tran isource avg i(Vforce) from=9u to=10u
 let source_ma = isource*1e3
 echo "source_ma = $&source_ma"
+
+* drop across the header while sourcing
+let header_drop = v(vddo)-v(xdut.vddh)
+meas tran header_drop_avg avg header_drop from=9u to=10u
+let header_drop_mv = header_drop_avg*1e3
+echo "header_drop_mv = $&header_drop_mv"
 
 * sink with out 0.3 V above vss
 alter Vinp dc = 0.95
