@@ -51,7 +51,7 @@ BAR = 330           # height of the poly bar, its li and the bottom of the metal
 BAR_MIN_W = 410     # a poly bar holds at least one licon with 80 of poly round it
 ISLAND_GAP = 600    # between diffusion islands of a row
 RING_GAP = 600      # diffusion to the guard ring's tap
-RING_TOP_GAP = 400  # gate pad to the guard ring's tap
+RING_TOP_GAP = 300  # gate pad to the guard ring's tap
 RING_W = 600        # guard ring tap, li and metal 1
 NWELL_OVER = 200    # n-well beyond its n-tap ring (diff/tap.10 wants 180)
 OUTER_GAP = 500     # n-well to the outer p-tap ring
@@ -62,10 +62,11 @@ LVTN_OVER = 180     # lvtn beyond the gate (lvtn.4b)
 TRACK_EDGE = 200    # metal 2 tracks stay this far inside the source and drain strips
 TRACK_GAP = 500     # between metal 2 tracks (wide metal wants 280)
 GATE_TRACK = 420    # metal 2 gate track
-GATE_PITCH = 700
+GATE_PITCH = 600
 STRAP_GAP = 600     # between metal 3 straps (wide metal wants 400)
 CHANNEL_GAP = 1500  # last guard ring to the first strap
 VIA_COLUMN_PITCH = 2000  # via columns along a doubled track
+TAP_REACH = 14500   # farthest diffusion from a guard ring's contacts (LU.2 and LU.3 allow 15 um)
 
 
 def snap(value):
@@ -315,6 +316,16 @@ class Band:
         if groups[-1].pmos:
             x -= GROUP_GAP
         self.width = x + (OUTER_GAP + NWELL_OVER + RING_W if outer_ring else 0)
+        # Latch-up: every diffusion point lies within TAP_REACH of the ring's contacts below or above it.
+        below, above = self.inner_bottom - RING_W // 2, self.inner_top + RING_W // 2
+        for group in groups:
+            for unit in group.units:
+                middle = (below + above) // 2
+                worst = (above - below) // 2 if middle <= unit.finger else min(unit.finger - below, above - unit.finger)
+                if worst > TAP_REACH:
+                    raise SystemExit(f"tfb_core.py: {unit.device or 'a dummy'} in band {name} has diffusion "
+                                     f"{worst / 1000:g} um from its guard ring's taps, past the latch-up limit; fingers "
+                                     f"of {self.wmax / 1000:g} um in this band are too wide for this floorplan")
         reach = RING_W + ((NWELL_OVER + OUTER_GAP + RING_W) if outer_ring else 0)
         self.bottom, self.top = self.inner_bottom - reach, self.inner_top + reach
         self.height = self.top - self.bottom
