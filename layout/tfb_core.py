@@ -13,7 +13,7 @@ Floorplan, from the top down, every array right-aligned to one routing channel:
   band 3  MP6 half | MPF half, each in its own source-tied n-well
   band 4  MPF half | MP6 half (so the four wells read A B / B A)
   band 5  MN8 and MNF interdigitated A B B A
-Every row has a one-finger dummy at each end, shorted to the row's guard ring. In each band, metal 1 runs
+Every matched row has a one-finger dummy at each end, shorted to its guard ring. In each band, metal 1 runs
 vertically over the sources and drains, metal 2 runs horizontally in tracks over the diffusion (sources and
 drains) and over the gate pads (gates), and metal 3 runs vertically in the channel on the right (vss on
 the left) to join a net across bands. MPH's drain joins MPO's sources by one straight track of metal 2, 3
