@@ -43,6 +43,7 @@ LABEL = {"m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5)}
 # Dimensions in nm, from the kit's rules and Magic's device generator (sky130A.tcl)
 GRID = 5
 SD = 290            # source or drain strip: 60 gate to licon, 170 licon, 60 licon to gate or diffusion end
+SD_WIDE = 630       # a source strip with two licon columns, for MPO's 4.4 mA (585 ohm for each p+ licon)
 CUT = {"licon": (170, 170), "mcon": (170, 190), "via1": (150, 170), "via2": (200, 200), "via3": (200, 200)}
 ENDCAP = 130        # poly past the diffusion (poly.8)
 M1_STRIP = 300      # narrowest metal 1 over a source or drain strip
@@ -247,14 +248,14 @@ def ring(canvas, x0, y0, x1, y1, ptap):
 class Unit:
     """One diffusion island: nf fingers of one device, or a shorted dummy."""
 
-    def __init__(self, device, nf, finger, length, nets=None, dummy=None):
-        self.device, self.nf, self.finger, self.length = device, nf, finger, length
+    def __init__(self, device, nf, finger, length, nets=None, dummy=None, source_sd=SD):
+        self.device, self.nf, self.finger, self.length, self.source_sd = device, nf, finger, length, source_sd
         if dummy:
             self.source = self.drain = self.gate = dummy
         else:
             self.drain, self.gate, self.source = nets[0], nets[1], nets[2]
         self.dummy = bool(dummy)
-        self.width = nf * (length + SD) + SD
+        self.width = nf * length + sum(self.sd(k) for k in range(nf + 1))
         self.x0 = None
 
     @property
@@ -262,24 +263,29 @@ class Unit:
         """Metal 1 over a source or drain strip: as wide as the gate pitch leaves room for, 0.3 to 0.6 um."""
         return max(M1_STRIP, min(600, (self.length + 10) // 10 * 10))
 
+    def sd(self, k):
+        """Width of source or drain strip k (sources are the even strips)."""
+        return self.source_sd if k % 2 == 0 else SD
+
     def strip_x(self, k):
-        return self.x0 + k * (self.length + SD)
+        return self.x0 + k * self.length + sum(self.sd(j) for j in range(k))
 
     def strip_net(self, k):
         return self.source if k % 2 == 0 else self.drain
 
 
-def half_units(device, count):
+def half_units(device, count, source_sd=SD):
     """A device cut into count equal islands."""
-    return [Unit(device.name, device.nf // count, device.finger, device.length, device.nets) for _ in range(count)]
+    return [Unit(device.name, device.nf // count, device.finger, device.length, device.nets, source_sd=source_sd)
+            for _ in range(count)]
 
 
-def whole(device):
-    return Unit(device.name, device.nf, device.finger, device.length, device.nets)
+def whole(device, source_sd=SD):
+    return Unit(device.name, device.nf, device.finger, device.length, device.nets, source_sd=source_sd)
 
 
 def dummy(like, net):
-    return Unit(None, 1, like.finger, like.length, dummy=net)
+    return Unit(None, 1, like.finger, like.length, dummy=net, source_sd=like.source_sd)
 
 
 class Group:
@@ -338,10 +344,10 @@ def units_with_dummies(units, ring_net):
 def floorplan(dev):
     mph, mpo, mno = dev["MPH"], dev["MPO"], dev["MNO"]
     mp5, mp6, mn7, mn8, mpf, mnf = dev["MP5"], dev["MP6"], dev["MN7"], dev["MN8"], dev["MPF"], dev["MNF"]
-    mpo_a, mpo_b = half_units(mpo, 2)
+    mpo_a, mpo_b = half_units(mpo, 2, SD_WIDE)
     mno_a, mno_b = half_units(mno, 2)
     header = Group("MPH", [whole(mph)], True, False, "vddo")
-    output_p = Group("MPO", units_with_dummies([mpo_a, whole(mp5), mpo_b], "vddo"), True, True, "vddo")
+    output_p = Group("MPO", units_with_dummies([mpo_a, whole(mp5, SD_WIDE), mpo_b], "vddo"), True, True, "vddo")
     output_n = Group("MNO", units_with_dummies([mno_a, whole(mn7), mno_b], "vss"), False, True, "vss")
     # MP6 (A) and MPF (B): four source-tied wells, A B over B A
     mp6_halves, mpf_halves = half_units(mp6, 2), half_units(mpf, 2)
@@ -385,9 +391,9 @@ def draw_unit(canvas, unit, band, dx, dy, pmos):
     pad_top = dy + band.pad_top
     # gates and their poly bar
     for k in range(unit.nf):
-        gx = unit.strip_x(k) + dx + SD
+        gx = unit.strip_x(k) + dx + unit.sd(k)
         canvas.box("poly", gx, dy - ENDCAP, gx + unit.length, y_bar + BAR)
-    bx0, bx1 = unit.x0 + dx + SD, unit.x0 + dx + unit.width - SD
+    bx0, bx1 = unit.x0 + dx + unit.sd(0), unit.x0 + dx + unit.width - unit.sd(unit.nf)
     if bx1 - bx0 < BAR_MIN_W:
         grow = snap((BAR_MIN_W - (bx1 - bx0)) // 2 + GRID)
         bx0, bx1 = bx0 - grow, bx1 + grow
@@ -397,15 +403,17 @@ def draw_unit(canvas, unit, band, dx, dy, pmos):
     canvas.cuts("mcon", bx0, y_bar, bx1, y_bar + BAR, inset_x=20, inset_y=80)
     # source and drain strips
     for k in range(unit.nf + 1):
-        sx = unit.strip_x(k) + dx
+        sx, sd = unit.strip_x(k) + dx, unit.sd(k)
         lic = spread(dy + 60, dy + w - 60, *CUT["licon"])
-        for cy in lic:
-            canvas.box("licon", sx + 60, cy, sx + 230, cy + 170)
+        for lx in spread(sx + 60, sx + sd - 60, *CUT["licon"]):
+            for cy in lic:
+                canvas.box("licon", lx, cy, lx + 170, cy + 170)
         li_y0, li_y1 = lic[0] - 80, lic[-1] + 170 + 80
-        canvas.box("li", sx + 60, li_y0, sx + 230, li_y1)
-        for cy in spread(max(li_y0, dy + 60), min(li_y1, dy + band.wmax - 60), *CUT["mcon"]):
-            canvas.box("mcon", sx + 60, cy, sx + 230, cy + 170)
-        cx = sx + SD // 2
+        canvas.box("li", sx + 60, li_y0, sx + sd - 60, li_y1)
+        for mx in spread(sx + 60, sx + sd - 60, *CUT["mcon"]):
+            for cy in spread(max(li_y0, dy + 60), min(li_y1, dy + band.wmax - 60), *CUT["mcon"]):
+                canvas.box("mcon", mx, cy, mx + 170, cy + 170)
+        cx = sx + sd // 2
         canvas.box("m1", cx - unit.strip_w // 2, dy, cx + unit.strip_w // 2, dy + band.wmax)
     if unit.dummy:
         # all of a dummy's metal 1 is one piece, down to the guard ring below
@@ -497,7 +505,7 @@ def build(devices):
                 if unit.dummy:
                     continue
                 for k in range(unit.nf + 1):
-                    cx = unit.strip_x(k) + band.dx + SD // 2
+                    cx = unit.strip_x(k) + band.dx + unit.sd(k) // 2
                     half = unit.strip_w // 2
                     for track in band_tracks(tracks, band, unit.strip_net(k)):
                         if track.x0 <= cx - half and cx + half <= track.x1 and track.y1 <= band.dy + band.wmax:
