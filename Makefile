@@ -8,7 +8,7 @@ BENCHES := quiescent loop thd drive startup powerdown follow
 CORE_BENCHES := core_quiescent core_distortion
 CORNER ?= tt
 
-.PHONY: all sim test check signoff pending clean
+.PHONY: all sim test check signoff pending clean layout layout-png
 
 all: sim
 
@@ -26,11 +26,18 @@ sim:
 test:
 	$(PYTHON) -m pytest -q -p no:cacheprovider --junitxml=build/tests.xml tests
 
+# draw the core
+layout:
+	$(PYTHON) layout/tfb_core.py build/layout/tfb_core.gds
+
+layout-png: layout
+	$(PYTHON) doc/plot_layout.py build/layout/tfb_core.gds doc/tfb_core_layout.png
+
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-signoff: pending
+signoff: pending layout
 	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run $(CORE_CONFIG)
 
