@@ -11,7 +11,7 @@ XPDP2 pdi pdbi vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd
 * header gate
 * The header gate is pdi itself, and the gp pull is released by one more inversion of pdi,
 * so leaving power-down the header turns on before the pull lets go of gp.
-XHDN hdrg pdbi vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=0.87 pd=5.16 ps=7.74 $ drives about 11 pF of header gate
+XHDN hdrg pdbi vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so vddh rises over about 1 us and gp follows it through the pull
 XHDP hdrg pdbi vddo vddo sky130_fd_pr__pfet_01v8 W=4 L=0.35 nf=2 ad=0.58 as=0.87 pd=5.16 ps=7.74 $ L=0.35 for leakage, gate to vddo in power-down
 XPLN pullg hdrg vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static logic
 XPLP pullg hdrg vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long for leakage
