@@ -13,8 +13,8 @@ XM1 gp in tail vss sky130_fd_pr__nfet_01v8_lvt L=1 W=24 nf=2 ad=3.48 as=6.96 pd=
 XM2 dm out tail vss sky130_fd_pr__nfet_01v8_lvt L=1 W=24 nf=2 ad=3.48 as=6.96 pd=24.58 ps=37.16 $ twin of M1, closes the loop on out
 
 * mirror load
-XM3 dm dm vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=4.2 nf=1 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ 1/20 of M3
-XM4 gp dm vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=4.2 nf=1 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ 1/20 of M4
+XM3 dm dm vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=8.4 nf=1 ad=2.436 as=2.436 pd=17.38 ps=17.38 $ 1/20 of M3
+XM4 gp dm vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=8.4 nf=1 ad=2.436 as=2.436 pd=17.38 ps=17.38 $ 1/20 of M4
 
 * tail
 XMT tail nbias_local vss vss sky130_fd_pr__nfet_01v8 L=4 W=15 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 1.5 uA, within 1 percent of 1/20 of MT
@@ -41,12 +41,12 @@ XPSON pstack ren vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 
 XNSOFF nstack renb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the floating NMOS off
 
 * header
-XMPH vddh renb vdd vdd sky130_fd_pr__pfet_01v8 L=0.35 W=200 nf=10 ad=29 as=34.8 pd=202.9 ps=223.5 $ 1/20 of MPH, same drop at IQ/20
+XMPH vddh renb vdd vdd sky130_fd_pr__pfet_01v8 L=0.2 W=200 nf=10 ad=29 as=34.8 pd=202.9 ps=223.5 $ 1/20 of MPH, same drop at IQ/20
 
 * PMOS stack
 * The kit's threshold follows the width of each instance, so every translinear partner is
 * built from separate instances of its partner's size.
-XMP5 pmid pmid vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.75 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 0.5 uA at MP5 density, one MPO unit
+XMP5 pmid pmid vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.75 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 0.5 uA at MP5 density, one MPO unit
 XMP6A pstack pstack pmid pmid sky130_fd_pr__pfet_01v8_lvt L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ MPF size, two carry the stack at MP6 density
 XMP6B pstack pstack pmid pmid sky130_fd_pr__pfet_01v8_lvt L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ second half of MP6
 
@@ -62,16 +62,16 @@ XMPF gn pstack gp gp sky130_fd_pr__pfet_01v8_lvt L=1 W=5 nf=1 ad=1.45 as=1.45 pd
 XMNF gp nstack gn vss sky130_fd_pr__nfet_01v8_lvt L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 0.25 uA, 1/20 of MNF
 
 * output PMOS, ten MP5 units
-XMPO0 out gp vddh vdd sky130_fd_pr__pfet_01v8_lvt L=0.75 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ MP5 unit
-XMPO1 out gp vddh vdd sky130_fd_pr__pfet_01v8_lvt L=0.75 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ MP5 unit
-XMPO2 out gp vddh vdd sky130_fd_pr__pfet_01v8_lvt L=0.75 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ MP5 unit
-XMPO3 out gp vddh vdd sky130_fd_pr__pfet_01v8_lvt L=0.75 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ MP5 unit
-XMPO4 out gp vddh vdd sky130_fd_pr__pfet_01v8_lvt L=0.75 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ MP5 unit
-XMPO5 out gp vddh vdd sky130_fd_pr__pfet_01v8_lvt L=0.75 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ MP5 unit
-XMPO6 out gp vddh vdd sky130_fd_pr__pfet_01v8_lvt L=0.75 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ MP5 unit
-XMPO7 out gp vddh vdd sky130_fd_pr__pfet_01v8_lvt L=0.75 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ MP5 unit
-XMPO8 out gp vddh vdd sky130_fd_pr__pfet_01v8_lvt L=0.75 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ MP5 unit
-XMPO9 out gp vddh vdd sky130_fd_pr__pfet_01v8_lvt L=0.75 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ MP5 unit
+XMPO0 out gp vddh vdd sky130_fd_pr__pfet_01v8_lvt L=0.75 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ MP5 unit
+XMPO1 out gp vddh vdd sky130_fd_pr__pfet_01v8_lvt L=0.75 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ MP5 unit
+XMPO2 out gp vddh vdd sky130_fd_pr__pfet_01v8_lvt L=0.75 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ MP5 unit
+XMPO3 out gp vddh vdd sky130_fd_pr__pfet_01v8_lvt L=0.75 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ MP5 unit
+XMPO4 out gp vddh vdd sky130_fd_pr__pfet_01v8_lvt L=0.75 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ MP5 unit
+XMPO5 out gp vddh vdd sky130_fd_pr__pfet_01v8_lvt L=0.75 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ MP5 unit
+XMPO6 out gp vddh vdd sky130_fd_pr__pfet_01v8_lvt L=0.75 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ MP5 unit
+XMPO7 out gp vddh vdd sky130_fd_pr__pfet_01v8_lvt L=0.75 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ MP5 unit
+XMPO8 out gp vddh vdd sky130_fd_pr__pfet_01v8_lvt L=0.75 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ MP5 unit
+XMPO9 out gp vddh vdd sky130_fd_pr__pfet_01v8_lvt L=0.75 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ MP5 unit
 
 * output NMOS, five MN7 units
 XMNO0 out gn vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ MN7 unit
