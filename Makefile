@@ -8,12 +8,12 @@ BENCHES := quiescent loop thd drive startup powerdown follow
 CORE_BENCHES := core_quiescent core_distortion
 CORNER ?= tt
 
-.PHONY: all sim test check signoff pending clean layout layout-png
+.PHONY: all sim test check signoff pending clean layout layout-png crossings iq-spread
 
 all: sim
 
 # run every bench once at one corner
-sim:
+sim: layout
 	@for bench in $(BENCHES); do \
 		echo "== $$bench at $(CORNER)"; \
 		$(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
@@ -32,6 +32,15 @@ layout:
 
 layout-png: layout
 	$(PYTHON) doc/plot_layout.py build/layout/tfb_core.gds doc/tfb_core_layout.png
+
+# run the shortest benches at every crossing, outside CI
+crossings: layout
+	$(PYTHON) benches/crossings.py
+
+# IQ over 300 mismatch samples at its two extreme points, outside CI
+iq-spread: layout
+	$(SIGNOFF) sim $(CONFIG) quiescent --corner ff_hot --samples 300 --at temp=125 --out build/iq_spread/ff_hot
+	$(SIGNOFF) sim $(CONFIG) quiescent --corner ss_cold --samples 300 --at temp=-40 --out build/iq_spread/ss_cold
 
 pending:
 	@echo "== signoff/pending"

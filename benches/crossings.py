@@ -14,7 +14,7 @@ from pathlib import Path
 
 NAME = "crossings"
 ROOT = Path(__file__).resolve().parent.parent
-CONFIG = "signoff/crossings/crossings.toml"
+CONFIG = "benches/crossings.toml"
 OUTPUT = "build/crossings"
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 SOURCE_BUDGET_MA = 4.4

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each note is a failure met while the first cut was designed, with its cause and its fix. Figures come from ``signoff sim`` runs of the named bench on the schematic at the named corner, unless the note says otherwise.
+Each note is a failure met while the design was built, with its cause and its fix. Figures come from ``signoff sim`` runs of the named bench at the named corner, on the schematic until the core was drawn and on the extracted core after that, unless the note says otherwise.
 
 IQ drift from drain-induced barrier lowering
 --------------------------------------------
@@ -31,12 +31,106 @@ The longer pair and mirror added a pole at the mirror node and capacitance at ``
 Source drive at ss_hot
 ----------------------
 
-MPO of 420 um at L = 0.75 um sources 4.17 mA at ss_hot with the output 0.3 V below vdd, against the specification's 4 mA. The sink side has three times its limit, so MNO can shrink later, but MPO cannot, and a vddo header for power-down would cost source drive. This row must be rechecked whenever MPO, its gate swing or the supply path changes.
+MPO of 420 um at L = 0.75 um sourced 4.17 mA at ss_hot with the output 0.3 V below vdd, against the specification's 4 mA, before the header was added. With the header in place the first sizing (MPO of 500 um) read 3.96 mA at the sf crossing (1.62 V, 125 C), where the PMOS is slower than at ss. MPO and MP5 grew together by a fifth (600 um and 30 um, so IQ is unchanged). The ``drive`` bench now reads 5.78 mA at ss_hot on the extracted core, and the crossings read 4.77 mA at worst (sf, 1.62 V, 125 C, on the schematic).
 
 Power-down leakage
 ------------------
 
-With the load returned to vss, the ``powerdown`` bench reads 204 nA at ss and 125 C, 1.19 uA at tt and 125 C, and 6.4 uA at ff_hot and 125 C. Almost all of it is MPO leaking from vddo at zero VSG with the whole supply across it. The stretch row of 1 uA is missed at tt and ff_hot. A pfet_01v8 header on vddo is the planned fix, and it must be sized against the source drive above.
+With the load returned to vss, the first cut's ``powerdown`` bench read 204 nA at ss and 125 C, 1.19 uA at tt and 125 C, and 6.4 uA at ff_hot and 125 C, almost all of it MPO leaking from vddo at zero VSG with the whole supply across it. The header MPH now cuts vddo from MPO's source, and the gp pull returns to vddh behind it, so gp, vddh and MPO's source collapse together.
+
+The header is a pfet_01v8 at the shortest L that leaks under 0.1 nA per um at ff, 1.98 V and 125 C. The ``header_leak`` deck (run by ``benches/crossings.toml``) gave these figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - L (um)
+     - 0.15
+     - 0.18
+     - 0.19
+     - 0.20
+     - 0.21
+     - 0.25
+     - 0.35
+   * - Leakage (nA/um)
+     - 182
+     - 1.22
+     - 0.254
+     - 0.085
+     - 0.040
+     - 0.014
+     - 0.0084
+
+L = 0.2 um reads 0.0945 nA/um at the fs, 1.98 V, 125 C crossing, which is under the rule but close to it. At 4000 um the header drops about 6.0 mV at 4.4 mA at ss_hot on the schematic.
+
+The leakage budget below was read from a copy of the ``powerdown`` deck with an ammeter on each branch, on the schematic at 125 C with the load to vss, before the core was drawn. The mirror-load device M4 of the first stage, a low-threshold PMOS, now has the whole supply across it, because gp falls with vddh. About 80 nA of its current at ff_hot goes through the gp pull and MPO into the load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - ff_hot
+     - tt
+     - ss_hot
+     - fs, 1.98 V
+   * - M4 (tfb_input), from vdd
+     - 249 nA
+     - 57 nA
+     - 12 nA
+     - 707 nA
+   * - MPH, from vddo
+     - 82 nA
+     - 50 nA
+     - 19 nA
+     - 164 nA
+   * - M4 of the replica
+     - 15 nA
+     - 6 nA
+     - 2 nA
+     - 39 nA
+   * - Total
+     - 289 nA
+     - 106 nA
+     - 36 nA
+     - 915 nA
+
+The stretch row is met at its three corners (258 nA at worst, ff_hot, in the sign-off run of ``signoff/troughfree.toml`` on the extracted core). The fs crossing at 1.98 V is within 10 percent of the row's 1 uA, and M4 is the term to cut if more margin is needed.
+
+THD and phase margin before extraction
+--------------------------------------
+
+The margins held before the core was drawn were 55 degrees of phase margin at every corner and crossing and -58 dBc of THD at every locked corner. THD stayed at -56.5 dBc at ss_hot with the first stage at L = 1 um. The second-harmonic current at ``gp`` sets it, through the mirror load's output conductance and the capacitance at ``gp``, not through the loop gain. The mirror load M3 and M4 moved to L = 2 um at the same current density, which halves M4's conductance at ``gp`` and gave 1.5 to 2.5 dB when hot. A longer input pair cut the phase margin to 21 to 37 degrees, and a floating pair at L = 2 um narrowed IQ but cost 1.2 dB of THD, so neither was kept.
+
+The slower mirror and the cold, low-supply crossings with low passives took the phase margin down to 50.6 degrees, because gm1 is highest and IQ lowest there. Each Miller branch now has 2.6 pF and about 6 kOhm of ``res_high_po``. On the schematic THD read -58.06 dBc at ss_hot and the phase margin 56.3 degrees at the worst crossing. On the extracted core the sign-off run reads -57.78 dBc at ss_hot and 61.3 degrees at ss_cold, so extraction took about 0.3 dB of THD.
+
+Overshoot when power-down ends
+------------------------------
+
+The ``testmodes`` bench first read 383 to 427 mV of overshoot on ``out`` at ff_hot when power-down ended, with the load returned to 1.0 V. In power-down ``vddh`` floats at about 1.45 V at ff_hot, and ``gp`` sits there with it. The header driver turned MPH on within 10 ns, so ``vddh`` jumped to 1.98 V while ``gp`` followed through the 7 kOhm pull and about 5 pF, and MPO drove 0.6 mA into ``out``. Holding the pull longer did not help, because ``gp`` lags ``vddh`` whatever the pull's timing. The header gate is now pulled down by a weak nfet (W = 0.42 um, L = 2 um), so ``vddh`` rises over about 1 us and ``gp`` follows it. The overshoot is 119 mV at ff_hot and the recovery 0.76 us at worst (ss_cold) in the sign-off run.
+
+IQ monitor replica
+------------------
+
+The first replica copied each device at 1/20 of its width. The kit's models are binned by finger width, so a 1.25 um copy of MP5 reads 52 mV lower threshold than its 25 um original at the same density, and ``atest`` missed IQ/20 by tens of percent. Every translinear partner in ``tfb_replica`` is now built from separate instances of one unit size, so each pair shares one bin. A single narrow mirror device missed its ratio by 10 to 60 percent, and two bias units in series run 5 percent high when hot, so the NMOS stack takes one whole ``pbias`` unit and runs at 1/5 of the main stack current, with MN7's copy widened to match.
+
+With nulling resistors at the scaled 88 kOhm the unloaded replica's loop gain stayed near 0 dB up to 150 MHz, with 5.6 dB of gain margin. About 21 kOhm gives 67 to 73 degrees of phase margin and 21 to 23 dB of gain margin at the four corners (an AC run of the replica alone, outside sign-off).
+
+The replica's own mismatch is large, because its loop devices are small. Over 30 samples ``atest`` reads 72 to 115 percent of IQ/20 in the sign-off run, and the first runs gave a sigma of 12 to 17 percent. The MN7 and MP5 copies, the monitor devices and the MPF copy contribute most. ``atest`` is therefore a go or no-go check of the output-stage bias, and its rows hold 50 to 150 percent. A tighter reading needs a larger replica and more current in the test mode.
+
+Layout of the core
+------------------
+
+``layout/tfb_core.py`` reads W, L and nf of every device from ``spice/tfb_core.spice`` and stacks five bands from the top down, each right-aligned to one routing channel. The first band holds MPH and then MPO with MP5 at the centre of its fingers, in n-wells on vddo. The second holds MNO with MN7 at its centre. The third and fourth hold the halves of MP6 and MPF in four source-tied wells, placed A B over B A. The last holds MN8 and MNF interdigitated A B B A. The matched rows carry a shorted dummy at each end, and each array has a guard ring. Metal 1 runs over the sources and drains, metal 2 in tracks across each band, and metal 3 in the channel joins a net across bands.
+
+MPO's 30 um fingers put its farthest diffusion 16.8 um from the guard ring's taps, past the 15 um latch-up reach, and the layout script refuses such a row. MPO is now 40 fingers of 15 um and MP5 two such fingers at the centre of MPO's row, so W(MPO) is still 20 times W(MP5) and both sit in one finger-width bin.
+
+One licon column on each source strip of MPO gave 0.67 Ohm of contact resistance in the header path. The source strips of MPO and MP5 now carry two columns. Metal 2 tracks that ran to the far edge of the routing channel added capacitance on ``gp`` and ``gn``, so each track now ends at its own strap. The extracted core has 336 fF of wiring on ``gp``, 135 fF on ``gn`` and 291 fF on ``out`` (``signoff extract signoff/tfb_core.toml tfb_core``, with MPO as 40 fingers).
+
+The extracted netlist has one transistor for each finger, and each finger takes its own mismatch draw. Over 30 samples at ff_hot and 125 C the IQ row reads 163 to 178 uA on the schematic and 163 to 187 uA on the extracted core (sigma 4.1 and 5.1 uA), which is inside the specification's 200 uA but past the 180 uA held before extraction.
+
+Strap between the header and MPO
+--------------------------------
+
+Extraction is capacitance only, so the strap that carries the source current from MPH's drains to MPO's sources is bounded by hand from the drawn geometry (``build/layout/tfb_core.gds`` from ``layout/tfb_core.py``). The strap is one straight track of metal 2, 3 and 4, 8.57 um high. With the sheet resistances of Magic's technology file (0.125 Ohm per square on metal 1 and 2, 0.047 on metal 3 and 4) it has 2.3 mOhm per um. Taking all 4.4 mA over the whole 163.5 um of the track gives 0.38 Ohm. MPO's source strips on metal 1, MPH's drain strips and the vias add about 0.07 Ohm, so the metal is at most 0.45 Ohm, or 2.0 mV at 4.4 mA. The licon contacts on the source and drain strips add about 0.43 Ohm (1.9 mV) more, which neither the models nor the extraction include. With the header's own 6.0 mV the path drops at most 9.9 mV at 4.4 mA, inside the 10 mV budget.
 
 Testbench failures
 ------------------
@@ -46,3 +140,9 @@ The ``loop`` bench first read a loop gain of -25 dB. Its operating point took th
 The ``drive`` bench lost its first measurement when the second transient analysis made a new current plot, so each figure is printed right after its own analysis.
 
 The ``startup`` bench cannot use ``{trise}`` inside a ``.control`` block, so its transient is a ``.tran`` card and the control block only runs it.
+
+The ``testmodes`` bench could not find the recovery after power-down, because the trapezoidal rule left the vddo current ringing by 8 percent either way from step to step. The deck uses Gear integration.
+
+The planted layout fault was not caught at first, because ``make layout`` found the ``layout/`` folder and reported nothing to do. The target is phony.
+
+The ``drive`` bench first probed ``v(xdut.xcore.vddh)``, which does not exist, because ``vddh`` is a pin of ``tfb_core`` and takes its name from the level above. It probes ``v(xdut.vddh)`` of ``tfb_amp``.

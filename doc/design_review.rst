@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was broken by reviewers who saw only the requirements and the plan, and the plan was corrected before the circuits were drawn. No limit was eased. A second reading of the plan against the specification added the cases SR-1 to SR-5. Each finding below has its failing case, how bad it is, what was done, and the test or run that covers it. Where the covering part is not built yet, the finding says so and `signoff/pending` lists it.
+The plan was broken by reviewers who saw only the requirements and the plan, and the plan was corrected before the circuits were drawn. No limit was eased. A second reading of the plan against the specification added the cases SR-1 to SR-5, and a review of the changes after the first cut (the header, the replica and the register and layout rules) added DR-9 to DR-13. Each finding below has its failing case, how bad it is, what was done, and the test or run that covers it. Where the covering part is not built yet, the finding says so and `signoff/pending` lists it.
 
 .. list-table::
    :header-rows: 1
@@ -40,8 +40,8 @@ The plan was broken by reviewers who saw only the requirements and the plan, and
    * - DR-6
      - At ff_hot in power-down MPO leaks an estimated 2.5 to 30 uA against the stretch row of 1 uA.
      - medium
-     - The first cut measures it (6.4 uA at ff_hot and 125 C with the output at vss). The vddo header is decided when the corners close.
-     - ``powerdown`` stretch row; listed in ``signoff/pending``
+     - The first cut measured 6.4 uA at ff_hot and 125 C with the output at vss. The header MPH now cuts the output path (DR-9, DR-13).
+     - ``powerdown`` stretch row at 125 C
    * - DR-7
      - After a wrong-key frame, a short frame can leave a valid key in the shift register and latch a mode.
      - medium
@@ -51,17 +51,17 @@ The plan was broken by reviewers who saw only the requirements and the plan, and
      - Standard-threshold transmission gates on the test bus are in weak inversion at ss_cold and read ``gp - gn`` wrongly into a 100 pF tester line.
      - medium
      - The test-bus and atest switches use low-threshold devices. A block run of ``tfb_ctrl`` with stand-ins read ``gp - gn`` within 2.6 mV at ss_cold.
-     - not built yet: the ``testmodes`` bench is in ``signoff/pending``
+     - ``readback`` and ``readback_vss`` rows of the ``testmodes`` bench at every corner, with 100 pF parallel 10 MOhm on each bus line
    * - SR-1
      - The phase margin and IQ rows are judged on the schematic core, while the specification asks for extracted transistors. Layout parasitics could move IQ or the margin past a limit with every row green.
      - high
-     - Once the core is drawn, the ``loop`` and ``quiescent`` benches must run its extracted netlist with mismatch on, and fail when it is missing.
-     - not built yet: ``extracted_rows`` and ``layout`` in ``signoff/pending``
+     - The core is drawn (``layout/tfb_core.py``), and ``signoff/troughfree.toml`` gives ``tfb_core`` its layout, so every bench of the buffer, the IQ row with its mismatch samples and the phase-margin row among them, simulates the extracted core. A missing or unreadable layout fails the run.
+     - every row of ``signoff/troughfree.toml`` on the extracted core; ``core_iq`` row, DRC and LVS in ``signoff/tfb_core.toml``
    * - SR-2
-     - With the 5 kOhm ladder to vss the output sources a DC current, so MNO, and the replica MNR that copies it, carry the idle current and not IQ. The tester then reads IQ at a third to a half of its value.
+     - With the 5 kOhm ladder to vss the output sources a DC current, so MNO, and the replica MNR that copied it, carry the idle current and not IQ. The first cut read 5.25 uA at ``atest`` against 8.16 uA (IQ/20) at ff_hot.
      - medium
-     - Not fixed yet. A run at ff_hot with ``iqmon`` high and the load to vss gave 5.25 uA at ``atest`` against 8.16 uA (IQ/20) with the load at 1.0 V, so the case holds. The replica must take its gate from a copy of the class-AB control that carries no load, which changes the architecture and needs its own review first.
-     - still open: ``iq_replica_load`` in ``signoff/pending``; the ``testmodes`` bench must also run with 5 kOhm from ``out`` to vss
+     - MNR is removed. ``tfb_replica``, a whole 1/20 copy of the amplifier that follows ``in`` unloaded, feeds ``atest`` (DR-12). Its reading no longer depends on the load on ``out``.
+     - ``atest_ratio`` and ``atest_ratio_vss`` rows of the ``testmodes`` bench, with 30 samples, load returned to 1.0 V and to vss
    * - SR-3
      - A start-up figure taken as the last exit from the bands passes a circuit that settles and then leaves its operating point for good.
      - medium
@@ -77,3 +77,28 @@ The plan was broken by reviewers who saw only the requirements and the plan, and
      - medium
      - The ``powerdown`` bench returns its 5 kOhm load to vss, as the ADC ladder does.
      - ``powerdown`` stretch row
+   * - DR-9
+     - At ss_hot and 1.62 V with the output 0.3 V below vdd, MPO is in triode, so a header drop comes off both its VSG and its VSD and costs about 4 % of the source current for each 10 mV. The first cut's 4.17 mA would fall under 4 mA, and the strap that carries 4 mA is never simulated, because extraction is capacitance only.
+     - high
+     - MPH is a pfet_01v8 of 4000 um at L = 0.2 um, the shortest L that leaks under 0.1 nA per um at ff and 125 C. MPO and MP5 grew together by a fifth. The ``drive`` bench prints the header's drop, and the strap between MPH and MPO is bounded by hand from the drawn geometry in the design notes.
+     - ``drive_source`` row at every corner on the extracted core; ``header_drop_mv`` printed by the ``drive`` bench; the strap bound in the design notes
+   * - DR-10
+     - After a frame the tester gives one ``tck`` edge with ``ten`` low and stops the clock. A mode register behind a second stage of output registers never updates ``pd``, and a bit counter cleared at the edge that shifts bit one refuses every valid frame.
+     - high
+     - The counter is loaded with 1 at the first edge with ``ten`` high, and ``pd``, ``iqmon`` and ``vgmon`` load directly from the decoded shift register at the latch edge.
+     - not built yet: ``register`` in ``signoff/pending``
+   * - DR-11
+     - MP5 among MPO's fingers puts MP5 (body vdd) and MPO (body vddo) in one well, which extraction joins into one net, so LVS fails.
+     - medium
+     - MP5's body is vddo in the schematic and its source stays on vdd. MP5 and MPO share one n-well tied to vddo.
+     - LVS of ``tfb_core``
+   * - DR-12
+     - A replica fed from the main stacks has its supply switch inside its translinear loop, and a 7 kOhm switch at 9 uA makes ``atest`` read 0.28 of IQ/20 at ss_cold. Parked while the main stacks stay live, its floating devices conduct rail to rail through the pulls.
+     - medium
+     - ``tfb_replica`` has its own stacks and a header at MPH's density, and shares only ``nbias`` and ``pbias``. Off, its mirrors, stacks and header are cut and its gates are parked as the main stage's are in power-down.
+     - ``atest_ratio``, ``atest_ratio_vss`` and ``atest_start`` rows; ``supply_replica_off`` row; ``powerdown`` row
+   * - DR-13
+     - At ff_hot, 1.98 V and 125 C in power-down with the load to vss, MPF sits across the supply between the pulled gates and leaks about 0.7 uA, which a header alone does not cut.
+     - medium
+     - The gp pull returns to vddh behind the header, so gp and MPO's source collapse together. Leaving power-down, the header turns on slowly through a weak driver while the pull still holds gp to vddh, so MPO never sees gate drive from a collapsed gp.
+     - ``powerdown`` row at 125 C; ``overshoot`` and ``overshoot_vss`` rows of the ``testmodes`` bench

@@ -1,9 +1,5 @@
-# Generates doc/tfb_core_layout.png, a picture of the built tfb_core layout, with KLayout's LayoutView.
-"""Usage: python3 doc/plot_layout.py [build/layout/tfb_core.gds] [doc/tfb_core_layout.png]
-
-Draws the drawing layers with the kit's layer colours (sky130A.lyp) when the kit is present, and falls
-back to KLayout's default colours when it is not.
-"""
+# tfb_core layout picture
+# Generates doc/tfb_core_layout.png from build/layout/tfb_core.gds.
 
 import os
 import pathlib

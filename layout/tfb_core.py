@@ -1,24 +1,5 @@
 #!/usr/bin/env python3
-"""Draw tfb_core, the output stage with its translinear class-AB control, on SKY130 with klayout.db.
-
-Usage: python3 layout/tfb_core.py [OUT.gds]   (default build/layout/tfb_core.gds)
-
-The device sizes (W, L and nf of every instance) are read from spice/tfb_core.spice at run time, so a size
-change there flows into the layout. The script stops with an error when a device is missing, is wired
-otherwise than this floorplan assumes, or has a size that it cannot draw.
-
-Floorplan, from the top down, every array right-aligned to one routing channel:
-  band 1  the header MPH, then MPO with MP5 at the centre of its fingers (n-wells on vddo)
-  band 2  MNO with MN7 at the centre of its fingers
-  band 3  MP6 half | MPF half, each in its own source-tied n-well
-  band 4  MPF half | MP6 half (so the four wells read A B / B A)
-  band 5  MN8 and MNF interdigitated A B B A
-Every matched row has a one-finger dummy at each end, shorted to its guard ring. In each band, metal 1 runs
-vertically over the sources and drains, metal 2 runs horizontally in tracks over the diffusion (sources and
-drains) and over the gate pads (gates), and metal 3 runs vertically in the channel on the right (vss on
-the left) to join a net across bands. MPH's drain joins MPO's sources by one straight track of metal 2, 3
-and 4.
-"""
+# tfb_core layout
 
 import pathlib
 import re

@@ -5,37 +5,56 @@ troughfree-buffer is a unity-gain class-AB buffer on SKY130 for the housekeeping
 The buffer is a two-stage Miller amplifier. A low-threshold NMOS pair with a low-threshold PMOS mirror load drives the output PMOS gate `gp`. A floating PMOS (MPF) and a floating NMOS (MNF) sit between `gp` and the output NMOS gate `gn`, and their gates are held by two diode stacks (MP5 and MP6 from vdd, MN7 and MN8 from vss). The loops VSG(MP5) + VSG(MP6) = VSG(MPO) + VSG(MPF) and VGS(MN7) + VGS(MN8) = VGS(MNO) + VGS(MNF) set IQ to 20 times the stack current, which is a copy of the reference current from the bench.
 
 ```
- iref -->[tfb_bias]--nbias, pbias---------------+
-            |  pstack (sink), nstack (source)   |
-            v                                   v
- in  -->+ [tfb_input] -------- gp ---+-------------------+    vddo
- out -->-  nlvt pair, plvt mirror,   |    [tfb_core]     |      |
-           top source into gp        |    MPF     MNF    +----[MPO]
-                                     |    (floating)     |      +------ out
-           bottom sink from gn - gn -+-------------------+----[MNO]
-                                      MP5, MP6 / MN7, MN8    replica MNR -> atest
+ iref -->[tfb_bias]--nbias, pbias-----------------------------+
+            |  pstack (sink), nstack (source)                 |
+            v                                                 v
+ in  -->+ [tfb_input] -------- gp ---+-------------------+   vddo
+ out -->-  nlvt pair, plvt mirror,   |    [tfb_core]     |    |
+           top source into gp        |    MPF     MNF    |  [MPH] header
+                                     |    (floating)     +--[MPO]
+           bottom sink from gn - gn -+-------------------+    +------ out
+                                      MP5, MP6 / MN7, MN8 +--[MNO]
  [tfb_comp] Miller capacitors with nulling resistors from out to gp and to gn
- pd, iqmon, vgmon -->[tfb_ctrl]--> bias kill, gp and gn pulls, atest, tbus_p, tbus_n
+ in -->[tfb_replica] 1/20 unloaded copy of the amplifier, its MNO copy -> iqrep
+ pd, iqmon, vgmon -->[tfb_ctrl]--> bias kill, header gate, gp and gn pulls,
+                                   replica enable, atest, tbus_p, tbus_n
 ```
+
+In power-down the header MPH cuts vddo from MPO's source (`vddh`), the bias mirrors are cut, `gp` is pulled to `vddh` and `gn` to vss, so the output floats. The IQ monitor takes its current from `tfb_replica`, a 1/20 copy of the amplifier that follows `in` with nothing on its output, so `atest` reads IQ/20 whatever the load on `out`. The replica runs only while `iqmon` is high.
+
+The core (`tfb_core`: MPH, MPO, MNO, the stacks and the floating pair) is drawn by `layout/tfb_core.py` and judged extracted. The other blocks are simulated from their schematics with estimated wire loads between blocks.
+
+![tfb_core layout](doc/tfb_core_layout.png)
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/troughfree.toml` (kind models, schematic netlists with junction areas and estimated wire loads, no layout extracted) on 2026-12-25, at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C). The IQ row also runs 30 fixed-seed mismatch samples at three temperatures. Only SIGNOFF PASS is signed off, and that run ended SIGNOFF OPEN because the rows listed in `signoff/pending` are not built yet.
+Every figure below comes from one run of `signoff run signoff/troughfree.toml` on 2026-12-25 (kind models, with the extracted core and the other blocks as schematic netlists with junction areas and estimated wire loads), at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C). The IQ row runs 30 fixed-seed mismatch samples at three temperatures, and the atest rows 30 samples at each corner. Only SIGNOFF PASS is signed off, and that run ended SIGNOFF OPEN because the rows listed in `signoff/pending` are not built yet.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| Output-stage quiescent current | 50 to 200 uA | 87.3 to 170.0 uA | ff_hot at 125 C, sample 8 | schematic |
-| Phase margin | at least 50 deg | 57.8 deg | ff_hot | schematic |
-| THD, 0.4 Vpp at 100 kHz into 1 kOhm and 20 pF | at most -55 dBc | -56.1 dBc | ss_hot | schematic |
-| Source current, 0.3 V below vdd | at least 4 mA | 4.17 mA | ss_hot | schematic |
-| Sink current, 0.3 V above vss | at least 4 mA | 13.0 mA | ss_hot | schematic |
-| Total supply current | at most 320 uA | 187 uA | tt | schematic |
-| Start-up after a 1 us to 1 ms supply ramp | at most 20 us | 0.40 us | ss_cold, 1 us ramp | schematic |
-| Tracking error, 0.8 to 1.25 V, typical | at most 5 mV | 2.07 mV | tt | schematic |
-| Tracking error, 0.8 to 1.25 V | at most 5 mV | 3.44 mV | ff_hot | schematic |
-| Power-down supply current at 125 C (stretch) | at most 1000 nA | 6426 nA, missed | ff_hot | schematic |
+| Output-stage quiescent current | 50 to 200 uA | 87.5 to 187.2 uA | ss_cold at -40 C; ff_hot at 125 C, sample 25 | extracted core |
+| Phase margin | at least 50 deg | 61.3 deg | ss_cold | extracted core |
+| THD, 0.4 Vpp at 100 kHz into 1 kOhm and 20 pF | at most -55 dBc | -57.8 dBc | ss_hot | extracted core |
+| Source current, 0.3 V below vdd | at least 4 mA | 5.78 mA | ss_hot | extracted core |
+| Sink current, 0.3 V above vss | at least 4 mA | 13.0 mA | ss_hot | extracted core |
+| Total supply current | at most 320 uA | 189 uA | tt | extracted core |
+| Start-up after a 1 us to 1 ms supply ramp | at most 20 us | 0.43 us | ss_cold, 1 us ramp | extracted core |
+| Tracking error, 0.8 to 1.25 V, typical | at most 5 mV | 0.95 mV | tt | extracted core |
+| Tracking error, 0.8 to 1.25 V | at most 5 mV | 1.86 mV | ff_hot | extracted core |
+| Power-down supply current at 125 C (stretch) | at most 1000 nA | 258 nA | ff_hot | extracted core |
 
-The core alone, fed with bench stack and floating currents, gives IQ of 99.0 uA at ss_cold to 150.3 uA at ff_hot on the schematic (`signoff sim signoff/tfb_core.toml core_quiescent` at each corner). Its row in `signoff/tfb_core.toml` waits for the layout. The model, the test register, its flow and the core layout are not built yet. Their rows stand open in `signoff/pending`, which CI prints.
+The project's own rows for the test modes come from the `testmodes` bench in the same run. Each runs with the load returned to 1.0 V and again with 5 kOhm from `out` to vss, and the worse of the two is given.
+
+| Row | Limit | Worst figure | Where |
+|---|---|---|---|
+| atest current against IQ/20, 30 samples | 50 to 150 % | 72.3 to 114.8 % | tt, sample 9 |
+| Replica start-up after `iqmon` rises | at most 5 us | 0.45 us | ss_hot |
+| `gp - gn` read back on the test bus | at most 5 mV | 2.96 mV | ss_cold, load to vss |
+| Recovery after power-down | at most 5 us | 0.82 us | ss_cold, load to vss |
+| Overshoot of `out` when power-down ends | at most 250 mV | 119 mV | ff_hot |
+| Supply current with the replica off | at most 320 uA | 231 uA | ff_hot |
+
+The drive bench also prints the header's drop while sourcing, 7.8 mV at 5.78 mA at ss_hot (about 6.0 mV at 4.4 mA). `signoff run signoff/tfb_core.toml` on the same day passed (SIGNOFF PASS): zero DRC errors, an LVS match, capacitance extraction, the planted layout fault caught, and the core alone with bench stack and floating currents gives IQ of 98.7 uA at ss_cold to 156.0 uA at ff_hot on the extracted core. The model, the test register and its flow are not built yet. Their rows stand open in `signoff/pending`, which CI prints.
 
 ## Using it
 
@@ -43,11 +62,15 @@ You need the sign-off command `signoff`, which is installed on the project's mac
 
 | Command | What it does |
 |---|---|
-| `make` | runs every bench once at tt through `signoff sim` and prints the figures (`make CORNER=ss_cold` for another corner) |
-| `make check` | runs the project's own tests, prints `signoff/pending`, then `signoff run` on each configuration in `signoff/` |
+| `make` | draws the core, then runs every bench once at tt through `signoff sim` and prints the figures (`make CORNER=ss_cold` for another corner) |
+| `make layout` | writes `build/layout/tfb_core.gds` from `layout/tfb_core.py` |
+| `make layout-png` | remakes `doc/tfb_core_layout.png` from the built layout |
+| `make check` | runs the project's own tests, prints `signoff/pending`, draws the core, then `signoff run` on each configuration in `signoff/` |
+| `make crossings` | runs the shortest benches at 66 crossings of process, supply, temperature and passives and prints the worst figure of each row (about 20 minutes, outside CI) |
+| `make iq-spread` | runs the IQ row with 300 mismatch samples at ff_hot, 125 C and at ss_cold, -40 C (outside CI) |
 | `bash .ci/run` | installs the packages, then `make check`, then prints the test count |
 
-`signoff/troughfree.toml` holds the whole buffer at schematic level and `signoff/tfb_core.toml` holds the output stage alone, which will carry the drawn layout. Both include the locked limits next to them.
+`signoff/troughfree.toml` holds the whole buffer with the extracted core and `signoff/tfb_core.toml` holds the drawn output stage alone. Both include the locked limits next to them. `benches/crossings.toml` holds the crossings for `make crossings` and is not a sign-off configuration.
 
 ## Pins of tfb_buffer
 
@@ -60,9 +83,9 @@ You need the sign-off command `signoff`, which is installed on the project's mac
 | out | output | load 5 kOhm parallel with 20 pF |
 | iref | input | 10 uA reference current sunk by the buffer, not counted in the supply current |
 | pd | input | power-down, active high, output high impedance |
-| iqmon | input | connects the replica of the output NMOS (1/20) to atest |
+| iqmon | input | enables tfb_replica and connects its output NMOS copy (IQ/20) to atest |
 | vgmon | input | connects gp and gn to tbus_p and tbus_n through 20 kOhm each |
-| atest | analog | replica current IQ/20, sunk from the tester |
+| atest | analog | replica current IQ/20 at zero output current, sunk from the tester, whatever the load on out |
 | tbus_p, tbus_n | analog | the voltage between the output gates |
 
 `tfb_amp` is the same circuit with `inp` and `inn` as pins, and `tfb_buffer` ties `inn` to `out`. Both are included by the testbenches and are not listed as cells.
@@ -72,7 +95,8 @@ You need the sign-off command `signoff`, which is installed on the project's mac
 | Folder | Contents |
 |---|---|
 | `spice/` | one hand-written subcircuit for each block, and the two levels above |
-| `benches/` | ngspice testbenches, the shared tester pins, and the two measurement scripts (THD and start-up settling) |
+| `benches/` | ngspice testbenches, the shared tester pins, the measurement scripts (THD and start-up settling), the header leakage deck and the crossings run with its configuration |
+| `layout/` | the klayout.db script that draws `tfb_core` |
 | `signoff/` | configurations, the locked limits and the pending list |
-| `tests/` | tests of the measurement scripts and of the netlist rules, and the planted faults |
-| `doc/` | design review findings and design notes |
+| `tests/` | tests of the measurement scripts, the crossings script and the netlist rules, and the planted faults |
+| `doc/` | design review findings, design notes, and the layout picture with the script that makes it |
