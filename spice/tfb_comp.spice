@@ -3,11 +3,11 @@
 .subckt tfb_comp vss gp gn out
 
 * gp branch
-XCP out cpz sky130_fd_pr__cap_mim_m3_1 W=36 L=36 $ 2.6 pF, half of Cc, sized for 55 deg at the cold low-supply crossings
+XCP out cpz sky130_fd_pr__cap_mim_m3_1 W=37 L=37 $ 2.75 pF, half of Cc, 57 deg or more at the cold low-supply crossings with extracted core
 XRP cpz gp vss sky130_fd_pr__res_high_po W=1.41 L=24 $ about 6 kOhm, left-half-plane zero near the unity-gain frequency
 
 * gn branch
-XCN out cnz sky130_fd_pr__cap_mim_m3_1 W=36 L=36 $ other half of Cc
+XCN out cnz sky130_fd_pr__cap_mim_m3_1 W=37 L=37 $ other half of Cc
 XRN cnz gn vss sky130_fd_pr__res_high_po W=1.41 L=24 $ same zero on the NMOS side
 
 .ends tfb_comp
