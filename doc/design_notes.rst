@@ -38,7 +38,7 @@ Power-down leakage
 
 With the load returned to vss, the first cut's ``powerdown`` bench read 204 nA at ss and 125 C, 1.19 uA at tt and 125 C, and 6.4 uA at ff_hot and 125 C, almost all of it MPO leaking from vddo at zero VSG with the whole supply across it. The header MPH now cuts vddo from MPO's source, and the gp pull returns to vddh behind it, so gp, vddh and MPO's source collapse together.
 
-The header is a pfet_01v8 at the shortest L that leaks under 0.1 nA per um at ff, 1.98 V and 125 C. The ``header_leak`` deck (run by ``benches/crossings.toml``) gave these figures:
+The header is a pfet_01v8 at the shortest L that leaks under 0.1 nA per um at ff, 1.98 V and 125 C. The ``header_leak`` deck of ``benches/crossings.toml`` measures one 20 um finger, as drawn in MPH, with the whole supply across it (``signoff sim benches/crossings.toml header_leak --corner ff_198_hot_low``):
 
 .. list-table::
    :header-rows: 1
@@ -52,15 +52,15 @@ The header is a pfet_01v8 at the shortest L that leaks under 0.1 nA per um at ff
      - 0.25
      - 0.35
    * - Leakage (nA/um)
-     - 182
-     - 1.22
-     - 0.254
-     - 0.085
-     - 0.040
-     - 0.014
-     - 0.0084
+     - 176
+     - 1.15
+     - 0.240
+     - 0.080
+     - 0.038
+     - 0.013
+     - 0.0080
 
-L = 0.2 um reads 0.0945 nA/um at the fs, 1.98 V, 125 C crossing, which is under the rule but close to it. At 4000 um the header drops about 6.0 mV at 4.4 mA at ss_hot on the schematic.
+L = 0.2 um reads 0.088 nA/um at the fs, 1.98 V, 125 C crossing, which is under the rule but close to it. At 4000 um the header drops about 6.0 mV at 4.4 mA at ss_hot.
 
 The leakage budget below was read from a copy of the ``powerdown`` deck with an ammeter on each branch, on the schematic at 125 C with the load to vss, before the core was drawn. The mirror-load device M4 of the first stage, a low-threshold PMOS, now has the whole supply across it, because gp falls with vddh. About 80 nA of its current at ff_hot goes through the gp pull and MPO into the load.
 
@@ -100,7 +100,7 @@ THD and phase margin before extraction
 
 The margins held before the core was drawn were 55 degrees of phase margin at every corner and crossing and -58 dBc of THD at every locked corner. THD stayed at -56.5 dBc at ss_hot with the first stage at L = 1 um. The second-harmonic current at ``gp`` sets it, through the mirror load's output conductance and the capacitance at ``gp``, not through the loop gain. The mirror load M3 and M4 moved to L = 2 um at the same current density, which halves M4's conductance at ``gp`` and gave 1.5 to 2.5 dB when hot. A longer input pair cut the phase margin to 21 to 37 degrees, and a floating pair at L = 2 um narrowed IQ but cost 1.2 dB of THD, so neither was kept.
 
-The slower mirror and the cold, low-supply crossings with low passives took the phase margin down to 50.6 degrees, because gm1 is highest and IQ lowest there. Each Miller branch now has 2.6 pF and about 6 kOhm of ``res_high_po``. On the schematic THD read -58.06 dBc at ss_hot and the phase margin 56.3 degrees at the worst crossing. On the extracted core the sign-off run reads -57.78 dBc at ss_hot and 61.3 degrees at ss_cold, so extraction took about 0.3 dB of THD.
+The slower mirror and the cold, low-supply crossings with low passives took the phase margin down to 50.6 degrees, because gm1 is highest and IQ lowest there. Each Miller branch went to 2.6 pF and about 6 kOhm of ``res_high_po``, which gave -58.06 dBc at ss_hot and 56.3 degrees at the worst crossing on the schematic. With the extracted core the same crossing (ss, 1.62 V, -40 C, passives low) read 54.98 degrees, so each branch now has 2.75 pF. A larger nulling resistor made it worse (52 degrees at ss_cold with 7 kOhm), because the loop gain then flattens near 0 dB. The crossing reads 57.6 degrees and is kept as the corner ``ss_cold_low`` of ``signoff/troughfree.toml``. The larger capacitors cost about 0.15 dB of THD at ss_hot.
 
 Overshoot when power-down ends
 ------------------------------
@@ -131,6 +131,97 @@ Strap between the header and MPO
 --------------------------------
 
 Extraction is capacitance only, so the strap that carries the source current from MPH's drains to MPO's sources is bounded by hand from the drawn geometry (``build/layout/tfb_core.gds`` from ``layout/tfb_core.py``). The strap is one straight track of metal 2, 3 and 4, 8.57 um high. With the sheet resistances of Magic's technology file (0.125 Ohm per square on metal 1 and 2, 0.047 on metal 3 and 4) it has 2.3 mOhm per um. Taking all 4.4 mA over the whole 163.5 um of the track gives 0.38 Ohm. MPO's source strips on metal 1, MPH's drain strips and the vias add about 0.07 Ohm, so the metal is at most 0.45 Ohm, or 2.0 mV at 4.4 mA. The licon contacts on the source and drain strips add about 0.43 Ohm (1.9 mV) more, which neither the models nor the extraction include. With the header's own 6.0 mV the path drops at most 9.9 mV at 4.4 mA, inside the 10 mV budget.
+
+Crossings
+---------
+
+``make crossings`` runs the shortest bench of each block (``loop``, ``quiescent``, ``drive``, ``thd``, ``follow``, ``startup`` at its 1 us ramp and ``powerdown`` at 125 C) at 66 crossings of ``benches/crossings.toml``: the five processes tt, ss, ff, sf and fs at 1.62 and 1.98 V and at -40, 27 and 125 C, with the passives both high and low, and tt with typical passives as well. It took 12 minutes on 8 cores. The table below is its output for the design as committed, with the extracted core and 2.75 pF Miller capacitors, run on 2026-12-25. Targets are the margins held before extraction, and limits are the specification's rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Worst
+     - Where
+     - Target
+     - Limit
+   * - Phase margin
+     - 57.6 deg
+     - ss, 1.62 V, -40 C, passives low
+     - at least 55
+     - at least 50
+   * - THD
+     - -56.8 dBc
+     - fs, 1.62 V, 125 C, passives high
+     - at most -58 at the locked corners
+     - at most -55
+   * - Source current
+     - 4.75 mA
+     - sf, 1.62 V, 125 C, passives high
+     - at least 4.4
+     - at least 4
+   * - Sink current
+     - 12.8 mA
+     - fs, 1.62 V, 125 C, passives high
+     - at least 4.4
+     - at least 4
+   * - Header drop at 4.4 mA
+     - 6.08 mV
+     - sf, 1.62 V, -40 C, passives high
+     - at most 7
+     - at most 10 with the strap
+   * - IQ, no mismatch
+     - 93.7 to 177.8 uA
+     - ss, 1.62 V, -40 C, passives high; fs, 1.98 V, 125 C, passives high
+     - 60 to 180
+     - 50 to 200
+   * - Supply current
+     - 239 uA
+     - fs, 1.98 V, 125 C, passives high
+     - at most 320
+     - at most 320 at tt
+   * - PMOS stack bottom
+     - 0.194 V
+     - sf, 1.62 V, -40 C, passives high
+     - at least 0.1
+     - none
+   * - Tracking error
+     - 2.13 mV
+     - fs, 1.98 V, 125 C, passives high
+     - at most 5
+     - at most 5
+   * - Start-up, 1 us ramp
+     - 0.43 us
+     - ss, 1.62 V, -40 C, passives high
+     - at most 20
+     - at most 20
+   * - Power-down current at 125 C
+     - 912 nA
+     - fs, 1.98 V, 125 C, passives low
+     - at most 1000
+     - at most 1000 (stretch)
+
+Every row meets its limit at every crossing. The THD target was set for the locked corners, where the sign-off run reads -57.6 to -61 dBc. At the fs crossings THD is 1.8 dB inside its limit, which is the thinnest margin left. The first run of the table, before the Miller capacitors grew, found the phase-margin case described above. The crossings run the cells as ``signoff/troughfree.toml`` lists them, so the core is extracted and the other blocks are schematic.
+
+``make iq-spread`` runs the IQ row with 300 mismatch samples at its two extreme points, on the extracted core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Mean
+     - Sigma
+     - Range
+   * - ff_hot, 125 C
+     - 170.1 uA
+     - 4.17 uA
+     - 155.0 to 187.2 uA
+   * - ss_cold, -40 C
+     - 94.2 uA
+     - 4.28 uA
+     - 80.2 to 113.5 uA
+
+Every sample is inside the specification's 50 to 200 uA. One sample of 300 at ff_hot (sample 25, 187.2 uA) is past the 180 uA held before extraction, and it lies 4 sigma above the mean while the next highest is 179.8 uA.
 
 Testbench failures
 ------------------

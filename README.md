@@ -66,7 +66,7 @@ You need the sign-off command `signoff`, which is installed on the project's mac
 | `make layout` | writes `build/layout/tfb_core.gds` from `layout/tfb_core.py` |
 | `make layout-png` | remakes `doc/tfb_core_layout.png` from the built layout |
 | `make check` | runs the project's own tests, prints `signoff/pending`, draws the core, then `signoff run` on each configuration in `signoff/` |
-| `make crossings` | runs the shortest benches at 66 crossings of process, supply, temperature and passives and prints the worst figure of each row (about 20 minutes, outside CI) |
+| `make crossings` | runs the shortest benches at 66 crossings of process, supply, temperature and passives and prints the worst figure of each row (12 minutes on 8 cores, outside CI) |
 | `make iq-spread` | runs the IQ row with 300 mismatch samples at ff_hot, 125 C and at ss_cold, -40 C (outside CI) |
 | `bash .ci/run` | installs the packages, then `make check`, then prints the test count |
 
