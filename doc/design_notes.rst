@@ -105,7 +105,7 @@ The slower mirror and the cold, low-supply crossings with low passives took the 
 Overshoot when power-down ends
 ------------------------------
 
-The ``testmodes`` bench first read 383 to 427 mV of overshoot on ``out`` at ff_hot when power-down ended, with the load returned to 1.0 V. In power-down ``vddh`` floats at about 1.45 V at ff_hot, and ``gp`` sits there with it. The header driver turned MPH on within 10 ns, so ``vddh`` jumped to 1.98 V while ``gp`` followed through the 7 kOhm pull and about 5 pF, and MPO drove 0.6 mA into ``out``. Holding the pull longer did not help, because ``gp`` lags ``vddh`` whatever the pull's timing. The header gate is now pulled down by a weak nfet (W = 0.42 um, L = 2 um), so ``vddh`` rises over about 1 us and ``gp`` follows it. The overshoot is 119 mV at ff_hot and the recovery 0.76 us at worst (ss_cold) in the sign-off run.
+The ``testmodes`` bench first read 383 to 427 mV of overshoot on ``out`` at ff_hot when power-down ended, with the load returned to 1.0 V. In power-down ``vddh`` floats at about 1.45 V at ff_hot, and ``gp`` sits there with it. The header driver turned MPH on within 10 ns, so ``vddh`` jumped to 1.98 V while ``gp`` followed through the 7 kOhm pull and about 5 pF, and MPO drove 0.6 mA into ``out``. Holding the pull longer did not help, because ``gp`` lags ``vddh`` whatever the pull's timing. The header gate is now pulled down by a weak nfet (W = 0.42 um, L = 2 um), so ``vddh`` rises over about 1 us and ``gp`` follows it. The overshoot is 119 mV at ff_hot and the recovery 0.82 us at worst (ss_cold, load to vss) in the sign-off run that CI made.
 
 IQ monitor replica
 ------------------
@@ -120,6 +120,8 @@ Layout of the core
 ------------------
 
 ``layout/tfb_core.py`` reads W, L and nf of every device from ``spice/tfb_core.spice`` and stacks five bands from the top down, each right-aligned to one routing channel. The first band holds MPH and then MPO with MP5 at the centre of its fingers, in n-wells on vddo. The second holds MNO with MN7 at its centre. The third and fourth hold the halves of MP6 and MPF in four source-tied wells, placed A B over B A. The last holds MN8 and MNF interdigitated A B B A. The matched rows carry a shorted dummy at each end, and each array has a guard ring. Metal 1 runs over the sources and drains, metal 2 in tracks across each band, and metal 3 in the channel joins a net across bands.
+
+The core measures 184 by 90 um. The bands are right-aligned to the channel, so about 100 by 60 um under MPH is empty. Folding MPH into two rows would fill it but would bend the straight strap from MPH to MPO, so it was not done.
 
 MPO's 30 um fingers put its farthest diffusion 16.8 um from the guard ring's taps, past the 15 um latch-up reach, and the layout script refuses such a row. MPO is now 40 fingers of 15 um and MP5 two such fingers at the centre of MPO's row, so W(MPO) is still 20 times W(MP5) and both sit in one finger-width bin.
 

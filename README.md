@@ -28,19 +28,21 @@ The core (`tfb_core`: MPH, MPO, MNO, the stacks and the floating pair) is drawn 
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/troughfree.toml` on 2026-12-25 (kind models, with the extracted core and the other blocks as schematic netlists with junction areas and estimated wire loads), at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C). The IQ row runs 30 fixed-seed mismatch samples at three temperatures, and the atest rows 30 samples at each corner. Only SIGNOFF PASS is signed off, and that run ended SIGNOFF OPEN because the rows listed in `signoff/pending` are not built yet.
+Every figure below comes from the run of `signoff run signoff/troughfree.toml` that `.ci/run` made on a fresh clone on 2026-12-25 (kind models, with the extracted core and the other blocks as schematic netlists with junction areas and estimated wire loads), at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C), and the project's own corner ss_cold_low (ss_cold with the passives low, the crossing that bounds the phase margin). The IQ row runs 30 fixed-seed mismatch samples at three temperatures, and the atest rows 30 samples at each corner. Only SIGNOFF PASS is signed off, and that run ended SIGNOFF OPEN because the rows listed in `signoff/pending` are not built yet.
+
+signoff's table marks these rows "met on the schematic" because every block but the core is simulated from its schematic. The Source column below says which netlist of the core was used.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
 | Output-stage quiescent current | 50 to 200 uA | 87.5 to 187.2 uA | ss_cold at -40 C; ff_hot at 125 C, sample 25 | extracted core |
-| Phase margin | at least 50 deg | 61.3 deg | ss_cold | extracted core |
-| THD, 0.4 Vpp at 100 kHz into 1 kOhm and 20 pF | at most -55 dBc | -57.8 dBc | ss_hot | extracted core |
+| Phase margin | at least 50 deg | 57.6 deg | ss_cold_low | extracted core |
+| THD, 0.4 Vpp at 100 kHz into 1 kOhm and 20 pF | at most -55 dBc | -57.6 dBc | ss_hot | extracted core |
 | Source current, 0.3 V below vdd | at least 4 mA | 5.78 mA | ss_hot | extracted core |
 | Sink current, 0.3 V above vss | at least 4 mA | 13.0 mA | ss_hot | extracted core |
 | Total supply current | at most 320 uA | 189 uA | tt | extracted core |
 | Start-up after a 1 us to 1 ms supply ramp | at most 20 us | 0.43 us | ss_cold, 1 us ramp | extracted core |
-| Tracking error, 0.8 to 1.25 V, typical | at most 5 mV | 0.95 mV | tt | extracted core |
-| Tracking error, 0.8 to 1.25 V | at most 5 mV | 1.86 mV | ff_hot | extracted core |
+| Tracking error, 0.8 to 1.25 V, typical | at most 5 mV | 0.96 mV | tt | extracted core |
+| Tracking error, 0.8 to 1.25 V | at most 5 mV | 1.87 mV | ff_hot | extracted core |
 | Power-down supply current at 125 C (stretch) | at most 1000 nA | 258 nA | ff_hot | extracted core |
 
 The project's own rows for the test modes come from the `testmodes` bench in the same run. Each runs with the load returned to 1.0 V and again with 5 kOhm from `out` to vss, and the worse of the two is given.
@@ -48,13 +50,13 @@ The project's own rows for the test modes come from the `testmodes` bench in the
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
 | atest current against IQ/20, 30 samples | 50 to 150 % | 72.3 to 114.8 % | tt, sample 9 |
-| Replica start-up after `iqmon` rises | at most 5 us | 0.45 us | ss_hot |
+| Replica start-up after `iqmon` rises | at most 5 us | 0.44 us | ss_hot |
 | `gp - gn` read back on the test bus | at most 5 mV | 2.96 mV | ss_cold, load to vss |
 | Recovery after power-down | at most 5 us | 0.82 us | ss_cold, load to vss |
 | Overshoot of `out` when power-down ends | at most 250 mV | 119 mV | ff_hot |
 | Supply current with the replica off | at most 320 uA | 231 uA | ff_hot |
 
-The drive bench also prints the header's drop while sourcing, 7.8 mV at 5.78 mA at ss_hot (about 6.0 mV at 4.4 mA). `signoff run signoff/tfb_core.toml` on the same day passed (SIGNOFF PASS): zero DRC errors, an LVS match, capacitance extraction, the planted layout fault caught, and the core alone with bench stack and floating currents gives IQ of 98.7 uA at ss_cold to 156.0 uA at ff_hot on the extracted core. The model, the test register and its flow are not built yet. Their rows stand open in `signoff/pending`, which CI prints.
+The drive bench also prints the header's drop while sourcing, 7.8 mV at 5.78 mA at ss_hot (about 6.0 mV at 4.4 mA). `signoff run signoff/tfb_core.toml` in the same CI run passed (SIGNOFF PASS): zero DRC errors, an LVS match, capacitance extraction, the planted layout fault caught, and the core alone with bench stack and floating currents gives IQ of 98.7 uA at ss_cold to 156.0 uA at ff_hot on the extracted core. The model, the test register and its flow are not built yet. Their rows stand open in `signoff/pending`, which CI prints.
 
 ## Using it
 
