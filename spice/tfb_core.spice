@@ -3,7 +3,7 @@
 .subckt tfb_core vdd vddo vss gp gn out pstack nstack vddh hdrg
 
 * power-down header
-XMPH vddh hdrg vddo vddo sky130_fd_pr__pfet_01v8 L=0.2 W=4000 nf=200 ad=1160 as=1160 pd=4116 ps=4116 $ shortest L under 0.1 nA/um off at ff and 125 C (0.085), 6 mV at 4.4 mA at ss_hot
+XMPH vddh hdrg vddo vddo sky130_fd_pr__pfet_01v8 L=0.2 W=4000 nf=200 ad=1160 as=1160 pd=4116 ps=4116 $ shortest L under 0.1 nA/um off at 125 C (0.080 at ff, 0.088 at fs), 6 mV at 4.4 mA at ss_hot
 
 * output pair
 XMPO out gp vddh vddo sky130_fd_pr__pfet_01v8_lvt L=0.75 W=600 nf=40 ad=174 as=174 pd=623.2 ps=623.2 $ 20 MP5 units, 4.7 mA behind the header in the slowest PMOS crossing

@@ -94,7 +94,7 @@ XPULLN gn renb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd
 * Miller compensation
 * The nulling resistors are a quarter of the scaled value. With only drains on out, the
 * scaled value leaves the loop gain flat near 0 dB up to 150 MHz and 5.6 dB of gain margin.
-XCP out cpz sky130_fd_pr__cap_mim_m3_1 W=7.04 L=7.04 $ 103 fF, 1/20 of the main branch
+XCP out cpz sky130_fd_pr__cap_mim_m3_1 W=7.04 L=7.04 $ 103 fF, set with the nulling resistor for the replica's own loop
 XRP cpz gp vss sky130_fd_pr__res_high_po W=0.35 L=20 $ 21 kOhm, zero near 70 MHz, 67 deg and 21 dB of gain margin at ff_hot
 XCN out cnz sky130_fd_pr__cap_mim_m3_1 W=7.04 L=7.04 $ other half of Cc
 XRN cnz gn vss sky130_fd_pr__res_high_po W=0.35 L=20 $ same zero on the NMOS side
