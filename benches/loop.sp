@@ -1,5 +1,5 @@
 * loop gain of tfb_amp, loop broken at inn
-.param tramp=1u pdlevel=0
+.param tramp=1u pdlevel=0 cload=20p
 .include $ROOT/benches/tester.inc
 .include $ROOT/spice/tfb_amp.spice
 
@@ -7,7 +7,7 @@ Vin insrc 0 1.0
 Rin insrc inp 1k
 Xdut vdd vddo 0 inp inn out iref pd iqmon vgmon atest tbus_p tbus_n tfb_amp
 Rload out vlr 5k
-Cload out vlr 20p
+Cload out vlr {cload}
 
 * break the loop for AC only
 Lbreak out innfb 1T
@@ -29,8 +29,18 @@ meas ac ugf_hz when gain_db=0
 meas ac phase_ugf find phase_deg when gain_db=0
 let pm_deg = 180 + phase_ugf
 let ugf_mhz = ugf_hz/1e6
+
+* second pole of a two-pole fit, where the phase reaches -135 deg
+meas ac pole2_hz when phase_deg=-135
+let pole2_mhz = pole2_hz/1e6
 echo "pm_deg = $&pm_deg"
 echo "ugf_mhz = $&ugf_mhz"
 echo "dc_gain_db = $&dc_gain_db"
+echo "pole2_mhz = $&pole2_mhz"
+
+* keep the loop gain for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata loop.dat gain_db phase_deg
 .endc
 .end

@@ -1,0 +1,29 @@
+* 50 mV step of tfb_buffer
+.param tramp=1u pdlevel=0 tstep=2u tedge=1n
+.include $ROOT/benches/tester.inc
+.include $ROOT/spice/tfb_amp.spice
+.include $ROOT/spice/tfb_buffer.spice
+
+Vin insrc 0 PWL(0 1.0 {tstep} 1.0 {tstep+tedge} 1.05)
+Rin insrc in 1k
+Xdut vdd vddo 0 in out iref pd iqmon vgmon atest tbus_p tbus_n tfb_buffer
+Rload out vlr 5k
+Cload out vlr 20p
+
+.control
+save v(in) v(out)
+tran 0.1n 5u 0 0.2n
+
+* input offset before the step
+let error = v(out)-v(in)
+meas tran offset avg error from=1.5u to=2u
+let offset_mv = offset*1e3
+echo "offset_mv = $&offset_mv"
+
+* write the record on an even 0.2 ns grid
+set wr_singlescale
+set wr_vecnames
+linearize v(in) v(out)
+wrdata step.dat v(in) v(out)
+.endc
+.end

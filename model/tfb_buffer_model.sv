@@ -1,0 +1,126 @@
+// tfb_buffer real-number model
+
+`timescale 1ns / 1ps
+
+// The defaults are the model bench's parameters at tt, with the core extracted.
+module tfb_buffer_model #(
+  // loop bench, AC with the loop broken at inn
+  parameter real UGF_HZ = 10.57e6,
+  parameter real POLE2_HZ = 17.99e6,
+
+  // model_slew run, 0.8 to 1.25 V steps, 20 to 80 percent
+  parameter real SLEW_RISE_V_PER_US = 4.077,
+  parameter real SLEW_FALL_V_PER_US = 4.513,
+
+  // model_step run, out - in before the step
+  parameter real OFFSET_V = 545.4e-6,
+
+  // model_swing run, in swept rail to rail, load to 1.0 V
+  parameter real OUT_LOW_V = 91.34e-3,
+  parameter real OUT_HIGH_DROP_V = 52.69e-3,
+
+  // drive bench, out forced 0.3 V from each rail
+  parameter real SOURCE_MAX_A = 10.75e-3,
+  parameter real SINK_MAX_A = 21.75e-3,
+
+  // powerdown bench, load to vss
+  parameter real IDD_POWERDOWN_A = 7.989e-9,
+
+  // model_modes run, vdd plus vddo with no load current, test bus under its tester load
+  parameter real IDD_NORMAL_A = 189.5e-6,
+  parameter real IDD_IQMON_A = 199.3e-6,
+  parameter real IDD_VGMON_A = 188.6e-6,
+  parameter real IATEST_A = 6.352e-6,
+  parameter real GATE_P_V = 1.314,
+  parameter real GATE_N_V = 513.6e-3,
+
+  // load for which the loop figures hold
+  parameter real LOAD_OHM = 5.0e3,
+  parameter real LOAD_F = 20.0e-12,
+
+  parameter real TIME_STEP_NS = 0.05
+) (
+  input  real  vdd,
+  input  real  in,
+  input  real  load_return,
+  input  logic pd,
+  input  logic iqmon,
+  input  logic vgmon,
+  output real  out,
+  output logic out_hiz,
+  output real  idd,
+  output real  iatest,
+  output real  tbus_p,
+  output real  tbus_n,
+  output logic tbus_hiz
+);
+
+  localparam real TWO_PI = 6.283185307179586;
+  localparam real DT = TIME_STEP_NS * 1.0e-9;
+
+  // two-pole loop L(s) = wgbw / s * wp2 / (s + wp2), crossing unity at UGF_HZ
+  localparam real WP2 = TWO_PI * POLE2_HZ;
+  localparam real WUGF = TWO_PI * UGF_HZ;
+  localparam real WGBW = WUGF * $sqrt(1.0 + (WUGF / WP2) ** 2);
+
+  real integrator;
+  real error;
+  real slew;
+  real rate;
+  real slope;
+  real load_current;
+  real sourced;
+
+  function automatic real clamp(input real value, input real low, input real high);
+    return value < low ? low : (value > high ? high : value);
+  endfunction
+
+  initial begin
+    integrator = 0.0;
+    out = 0.0;
+  end
+
+  // step the loop
+  // The first integrator is the Miller stage, fed by the input pair's tanh current, so its rate
+  // rises as WGBW at small error and limits at the slew rate. The second pole follows it, and
+  // the output stage bounds both the load current and the level.
+  always #(TIME_STEP_NS) begin
+    if (pd) begin
+      integrator = load_return;
+      out = load_return;
+    end else begin
+      error = in + OFFSET_V - out;
+      slew = (error > 0.0 ? SLEW_RISE_V_PER_US : SLEW_FALL_V_PER_US) * 1.0e6;
+      rate = slew * $tanh(WGBW * error / slew);
+      integrator = integrator + rate * DT;
+
+      slope = WP2 * (integrator - out);
+      load_current = (out - load_return) / LOAD_OHM;
+      slope = clamp(slope, (-SINK_MAX_A - load_current) / LOAD_F, (SOURCE_MAX_A - load_current) / LOAD_F);
+      out = clamp(out + slope * DT, OUT_LOW_V, vdd - OUT_HIGH_DROP_V);
+    end
+  end
+
+  // supply current by mode
+  // A sourced load current is drawn from the supply too.
+  always @* begin
+    sourced = (out - load_return) / LOAD_OHM;
+    sourced = sourced > 0.0 ? sourced : 0.0;
+    if (pd)
+      idd = IDD_POWERDOWN_A;
+    else if (iqmon)
+      idd = IDD_IQMON_A + sourced;
+    else if (vgmon)
+      idd = IDD_VGMON_A + sourced;
+    else
+      idd = IDD_NORMAL_A + sourced;
+  end
+
+  // test outputs
+  assign out_hiz = pd;
+  assign iatest = (iqmon && !pd) ? IATEST_A : 0.0;
+  assign tbus_hiz = !(vgmon && !pd);
+  assign tbus_p = tbus_hiz ? 0.0 : GATE_P_V;
+  assign tbus_n = tbus_hiz ? 0.0 : GATE_N_V;
+
+endmodule
