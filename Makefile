@@ -8,7 +8,7 @@ BENCHES := quiescent loop thd drive startup powerdown follow
 CORE_BENCHES := core_quiescent core_distortion
 CORNER ?= tt
 
-.PHONY: all sim test check signoff pending clean layout layout-png crossings iq-spread
+.PHONY: all sim test check signoff pending clean layout layout-png crossings iq-spread cload datasheet
 
 all: sim
 
@@ -41,6 +41,14 @@ crossings: layout
 iq-spread: layout
 	$(SIGNOFF) sim $(CONFIG) quiescent --corner ff_hot --samples 300 --at temp=125 --out build/iq_spread/ff_hot
 	$(SIGNOFF) sim $(CONFIG) quiescent --corner ss_cold --samples 300 --at temp=-40 --out build/iq_spread/ss_cold
+
+# phase margin against load capacitance at every corner, outside CI
+cload: layout
+	$(SIGNOFF) sim $(CONFIG) loop --samples 0 --at cload=20p,24p,28p,30p --out build/cload
+
+# redraw the datasheet's plots from the last sign-off run
+datasheet: layout-png
+	$(PYTHON) doc/plot_datasheet.py build/signoff/troughfree doc
 
 pending:
 	@echo "== signoff/pending"

@@ -53,15 +53,24 @@ def test_corners_reach_both_temperature_ends():
     assert min(temperatures) == -40 and max(temperatures) == 125
 
 
-@pytest.mark.parametrize("config", ["troughfree.toml", "tfb_core.toml"])
-def test_benches_are_plain_decks(config):
-    for bench in configuration(config)["bench"]:
-        deck = ROOT / bench["deck"]
-        print(f"checking deck {deck.name}")
-        text = deck.read_text()
-        assert text.startswith("*"), f"{deck.name} needs a title line"
-        lowered = text.lower()
-        assert ".lib " not in lowered and ".temp" not in lowered, f"{deck.name} loads its own models or temperature"
+def bench_decks():
+    decks = sorted((ROOT / "benches").glob("*.sp"))
+    for config in ("troughfree.toml", "tfb_core.toml"):
+        for bench in configuration(config)["bench"]:
+            if "deck" in bench:
+                assert ROOT / bench["deck"] in decks, f"{bench['deck']} is not in benches/"
+            else:
+                assert bench["command"], f"bench {bench['name']} has neither a deck nor a command"
+    return decks
+
+
+@pytest.mark.parametrize("deck", bench_decks(), ids=lambda deck: deck.name)
+def test_benches_are_plain_decks(deck):
+    print(f"checking deck {deck.name}")
+    text = deck.read_text()
+    assert text.startswith("*"), f"{deck.name} needs a title line"
+    lowered = text.lower()
+    assert ".lib " not in lowered and ".temp" not in lowered, f"{deck.name} loads its own models or temperature"
 
 
 # Rules on small made-up netlists
