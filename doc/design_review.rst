@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was broken by reviewers who saw only the requirements and the plan, and the plan was corrected before the circuits were drawn. No limit was eased. A second reading of the plan against the specification added the cases SR-1 to SR-5, and a review of the changes after the first cut (the header, the replica and the register and layout rules) added DR-9 to DR-13. Each finding below has its failing case, how bad it is, what was done, and the test or run that covers it. Where the covering part is not built yet, the finding says so and `signoff/pending` lists it.
+The plan was broken by reviewers who saw only the requirements and the plan, and the plan was corrected before the circuits were drawn. No limit was eased. A second reading of the plan against the specification added the cases SR-1 to SR-5, and a review of the changes after the first cut (the header, the replica and the register and layout rules) added DR-9 to DR-13. Each finding below has its failing case, how bad it is, what was done, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The plan was broken by reviewers who saw only the requirements and the plan, and
      - At ff_hot and 1.98 V the loop matches gate voltages but not drain voltages, and drain-induced barrier lowering at L = 0.35 um makes IQ drift by about 3 to 1 over the corners.
      - high
      - L is chosen per matched pair. MP6, MPF, MN8 and MNF use L = 1 um at 0.05 uA per square. MPO and MP5 use L = 0.75 um (L = 0.5 um gave 98 to 169 uA on the core bench, L = 0.75 um gives 99 to 150 uA). MNO and MN7 share L = 0.5 um.
-     - ``iq`` row at all nine corner and temperature points; ``core_iq`` row on the core alone (layout not drawn yet)
+     - ``iq`` row at all nine corner and temperature points; ``core_iq`` row on the extracted core alone in ``signoff/tfb_core.toml``
    * - DR-3
      - With the input and the load both at 1.0 V a dead output stage still follows, and a settle time searched after the ramp voids a healthy slow ramp.
      - high
@@ -45,8 +45,8 @@ The plan was broken by reviewers who saw only the requirements and the plan, and
    * - DR-7
      - After a wrong-key frame, a short frame can leave a valid key in the shift register and latch a mode.
      - medium
-     - A saturating bit counter, cleared when ``ten`` rises, lets the mode latch only from exactly four bits with the key 10.
-     - not built yet: the register, its bench and the planted logic fault are in ``signoff/pending``
+     - A saturating bit counter, loaded with 1 at the first edge with ``ten`` high, lets the mode latch only from exactly four bits with the key 10 (``rtl/tfb_testreg.sv``).
+     - ``register_bench`` row: the ``register`` bench sends 0100 then 1, 0110 then 10, the six-bit frame 011010, three-, five- and twelve-bit frames and extra ``tck`` edges, and checks the register's and the model's pins after each; the planted fault ``testreg_three_bit_frame`` is caught by that row
    * - DR-8
      - Standard-threshold transmission gates on the test bus are in weak inversion at ss_cold and read ``gp - gn`` wrongly into a 100 pF tester line.
      - medium
@@ -70,8 +70,8 @@ The plan was broken by reviewers who saw only the requirements and the plan, and
    * - SR-4
      - A tester that stops ``tck`` after the last bit of a frame never gives the register a clock edge with ``ten`` low, so the mode is not latched and the next frame is rejected.
      - medium
-     - The register description now states that at least one rising ``tck`` edge with ``ten`` low must follow every frame and latches the mode, and that the first edge with ``ten`` high counts as bit one.
-     - not built yet: ``register`` in ``signoff/pending`` carries the rule and the test with ``tck`` stopped between frames
+     - The register description now states that at least one rising ``tck`` edge with ``ten`` low must follow every frame and latches the mode, and that the first edge with ``ten`` high counts as bit one. The datasheet gives the rule to the tester.
+     - ``register_bench`` row (one edge with ``ten`` low, then ``tck`` stopped, after every frame); ``testmodes_register`` run with the same frames
    * - SR-5
      - A power-down bench that returns the load to 1.0 V puts only half the supply across MPO, so a leaky part reads as meeting the stretch row.
      - medium
@@ -86,7 +86,7 @@ The plan was broken by reviewers who saw only the requirements and the plan, and
      - After a frame the tester gives one ``tck`` edge with ``ten`` low and stops the clock. A mode register behind a second stage of output registers never updates ``pd``, and a bit counter cleared at the edge that shifts bit one refuses every valid frame.
      - high
      - The counter is loaded with 1 at the first edge with ``ten`` high, and ``pd``, ``iqmon`` and ``vgmon`` load directly from the decoded shift register at the latch edge.
-     - not built yet: ``register`` in ``signoff/pending``
+     - ``register_bench`` row: every frame is followed by exactly one edge with ``ten`` low and then ``tck`` stops, and the outputs are checked 1 ns after that edge and again 1 us later; ``register_latch`` rows of the ``testmodes_register`` run, where the register in Icarus drives ``tfb_ctrl`` through kit buffers with ``tck`` stopped between frames
    * - DR-11
      - MP5 among MPO's fingers puts MP5 (body vdd) and MPO (body vddo) in one well, which extraction joins into one net, so LVS fails.
      - medium
