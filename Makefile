@@ -43,6 +43,7 @@ iq-spread: layout
 	$(SIGNOFF) sim $(CONFIG) quiescent --corner ss_cold --samples 300 --at temp=-40 --out build/iq_spread/ss_cold
 
 # phase margin against load capacitance at every corner, outside CI
+# The 30 pF point misses the 50 degree row at ss_cold_low, so signoff sim exits non-zero there.
 cload: layout
 	$(SIGNOFF) sim $(CONFIG) loop --samples 0 --at cload=20p,24p,28p,30p --out build/cload
 

@@ -225,6 +225,22 @@ Every row meets its limit at every crossing. The THD target was set for the lock
 
 Every sample is inside the specification's 50 to 200 uA. One sample of 300 at ff_hot (sample 25, 187.2 uA) is past the 180 uA held before extraction, and it lies 4 sigma above the mean while the next highest is 179.8 uA.
 
+Model against the transistors
+-----------------------------
+
+The first model took its second pole from the phase margin, as a pure two-pole loop would give it (26.4 MHz from 68.2 degrees at 10.57 MHz), and limited the Miller stage's rate with a hard clamp at the slew rate. At tt the model settled to 1 mV in 51.2 ns against 61.4 ns for the transistors, 16.7 percent apart (``signoff sim signoff/troughfree.toml model --corner tt``, extracted core). The loop is not a two-pole loop above its unity-gain frequency. The nulling zero sits near that frequency and lifts the phase margin, while the mirror node and the output stage add phase faster than one pole does (-141 degrees at 20 MHz, -180 degrees at 33 MHz). A second pole read from the margin is therefore too high, and the model overshot by about 1.1 mV while the transistors approach from below with a slow tail (about 1.9 mV at 40 ns, with a time constant near 12 ns).
+
+The ``loop`` bench now also prints the frequency where the loop phase reaches -135 degrees, which is where the second pole of a two-pole loop lies, and the model takes that (18.0 MHz) as its second pole. The input pair's current is a hyperbolic tangent of its input, so the model's first stage now runs at ``slew * tanh(wgbw * error / slew)``, which has the loop's gain at small error and the measured slew rate at large error. The model settles in 66.5 ns against 61.4 ns, 8.3 percent apart. The figure is smooth in the second pole near that point. With the model's equations stepped in a throwaway script (not part of the project), second poles from 16 to 24 MHz gave 57 to 71 ns, while near 26 MHz the settling time jumps by 15 ns as the overshoot crosses the 1 mV band.
+
+The two-pole model does not describe the doublet that the nulling resistors leave. The planted fault ``nulling_resistor_tenfold`` shows it. With one nulling resistor ten times too long the transistors settle in 306 ns and the model, fitted to the same loop, in 86 ns, so ``model_settle`` fails.
+
+Test register and its flow
+--------------------------
+
+``rtl/tfb_testreg.sv`` synthesises to 11 flip-flops and 47 other cells on sky130hd. The flow's slow corner is the cold library (``ss_n40C_1v60``), because at 1.60 V the cells are slower at -40 C than at 100 C (9.16 ns of setup slack against 9.43 ns on the same layout). The setup slack at both corners is set by the 10 ns bound on the release of ``rst_n``, and the worst clocked path has about 10.6 to 12.9 ns of slack. The worst hold path at the fast corner is a mode register that holds its own value, with about 0.24 ns of slack.
+
+The register-driven test-mode run (``testmodes_register``) could not use a second ``tran`` for the load returned to vss, because Icarus cannot start again inside the same ngspice process ("This VVP simulation has already run and can not be reused"), after which d_cosim reports no ports. Both load returns now run in one 320 us transient, and the load has its own return source that steps to vss at 160 us. The second pass starts from the gate-monitor mode with the supply already up, not from power-up, so its settle times differ from the static-pin run's by up to 50 ns. The tester pins enter the register through an ``adc_bridge`` with one threshold at half the supply, because a band would pass a ``tck`` edge as 0, x, 1 and clock the register twice. XSPICE cuts ngspice's truncation-error tolerance to 1 when a digital device is present, which moved the overshoot by 3 mV and the recovery by 30 ns against the static-pin run, so the deck sets ``xtrtol`` back to 7.
+
 Testbench failures
 ------------------
 

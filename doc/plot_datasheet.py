@@ -34,7 +34,7 @@ def parse_arguments():
 def save(figure, path, run):
     # Name the generator and the run in the PNG's text chunks
     figure.tight_layout()
-    figure.savefig(path, dpi=DPI, metadata={"Software": "doc/plot_datasheet.py", "Source": str(run)})
+    figure.savefig(path, dpi=DPI, metadata={"Software": "doc/plot_datasheet.py", "Source": f"signoff run folder {run.name}"})
     plt.close(figure)
     progress(f"wrote {path}")
 
@@ -129,9 +129,9 @@ def plot_startup(run, out):
     for folder in folders:
         time, output, source, ivddo, _ = record(folder / "startup.dat", 5).T
         corner = folder.name.removesuffix("_trise_1u")
-        shown = time <= 10e-6
+        shown = time <= 3e-6
         voltage.plot(time[shown] * 1e6, output[shown], label=corner)
-        current.plot(time[shown] * 1e6, -ivddo[shown] * 1e6, label=corner)
+        current.plot(time[shown] * 1e6, ivddo[shown] * 1e6, label=corner)
     voltage.plot(time[shown] * 1e6, source[shown], color="grey", linestyle="--", label="in")
     label_pair(voltage, current, "out (V)", "vddo current (uA)", "Time from the start of the 1 us ramp (us)")
     save(figure, out / "startup.png", run)
