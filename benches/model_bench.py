@@ -27,6 +27,8 @@ def compose(deck, header, netlist):
     # Put the corner's header and the cells after the title line
     title, body = (BENCHES / f"{deck}.sp").read_text().split("\n", 1)
     body = body.replace("$ROOT", str(ROOT))
+    if ".control\n" not in body:
+        fail(f"{deck}.sp has no control block to set one thread in")
     body = body.replace(".control\n", ".control\nset num_threads=1\n", 1)
     return f"{title}\n.include {header}\n.include {netlist}\n{body}"
 
