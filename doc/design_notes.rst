@@ -239,7 +239,7 @@ Test register and its flow
 
 ``rtl/tfb_testreg.sv`` synthesises to 11 flip-flops and 47 other cells on sky130hd. The flow's slow corner is the cold library (``ss_n40C_1v60``), because at 1.60 V the cells are slower at -40 C than at 100 C (9.16 ns of setup slack against 9.43 ns on the same layout). The setup slack at both corners is set by the 10 ns bound on the release of ``rst_n``, and the worst clocked path has about 10.6 to 12.9 ns of slack. The worst hold path at the fast corner is a mode register that holds its own value, with about 0.24 ns of slack.
 
-The register-driven test-mode run (``testmodes_register``) could not use a second ``tran`` for the load returned to vss, because Icarus cannot start again inside the same ngspice process ("This VVP simulation has already run and can not be reused"), after which d_cosim reports no ports. Both load returns now run in one 320 us transient, and the load has its own return source that steps to vss at 160 us. The second pass starts from the gate-monitor mode with the supply already up, not from power-up, so its settle times differ from the static-pin run's by up to 50 ns. The tester pins enter the register through an ``adc_bridge`` with one threshold at half the supply, because a band would pass a ``tck`` edge as 0, x, 1 and clock the register twice. XSPICE cuts ngspice's truncation-error tolerance to 1 when a digital device is present, which moved the overshoot by 3 mV and the recovery by 30 ns against the static-pin run, so the deck sets ``xtrtol`` back to 7.
+The register-driven test-mode run (``testmodes_register``) could not use a second ``tran`` for the load returned to vss, because Icarus cannot start again inside the same ngspice process ("This VVP simulation has already run and can not be reused"), after which d_cosim reports no ports. Both load returns now run in one 320 us transient, and the load has its own return source that steps to vss at 160 us, so the second pass starts from the gate-monitor mode with the supply already up, not from power-up. The static-pin ``testmodes`` deck was changed to the same form, and both decks take their figures from one measurement file, ``benches/testmodes_measure.inc``. The register's edges reach the mode pins about 4 ns later than the static sources' and with a sharper slope, which moves the replica's start-up by up to 50 ns between the two runs. The tester pins enter the register through an ``adc_bridge`` with one threshold at half the supply, because a band would pass a ``tck`` edge as 0, x, 1 and clock the register twice. XSPICE cuts ngspice's truncation-error tolerance to 1 when a digital device is present, which moved the overshoot by 3 mV and the recovery by 30 ns against the static-pin run, so the deck sets ``xtrtol`` back to 7.
 
 Testbench failures
 ------------------

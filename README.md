@@ -111,7 +111,7 @@ You need the sign-off command `signoff`, which is installed on the project's mac
 | `rtl/` | the test register `tfb_testreg` in SystemVerilog |
 | `model/` | the real-number model `tfb_buffer_model` in SystemVerilog |
 | `flow/` | the OpenROAD flow's design configuration, constraints and the route and slack scripts for the test register |
-| `benches/` | ngspice testbenches, the shared tester pins, the measurement scripts (THD, start-up and step settling), the model bench, the register's Icarus bench, the flow script, the header leakage deck and the crossings run with its configuration |
+| `benches/` | ngspice testbenches, the shared tester pins, the measurement scripts (THD, start-up and step settling), the test-mode measurement shared by both test-mode decks, the model bench, the register's Icarus bench, the flow script, the header leakage deck and the crossings run with its configuration |
 | `layout/` | the klayout.db script that draws `tfb_core` |
 | `signoff/` | configurations, the locked limits and the pending list |
 | `tests/` | tests of the measurement scripts, the model bench, the crossings script and the netlist rules, and the planted faults |
