@@ -5,7 +5,7 @@ troughfree-buffer is a unity-gain class-AB buffer on SKY130 for the ADC inputs a
 
 The buffer is a two-stage Miller amplifier. A low-threshold NMOS pair drives the output PMOS gate ``gp``, and a floating PMOS and a floating NMOS between ``gp`` and the output NMOS gate ``gn`` hold the two gates apart. A serial test register selects power-down and two test modes, which let a production tester read the output-stage bias.
 
-Every figure in this datasheet comes from the run of ``signoff run signoff/troughfree.toml`` that ``.ci/run`` made on a fresh clone of commit 0f137d0 on 2026-12-25, unless a row names another run. In that run the output stage (``tfb_core``) is simulated from its extracted layout and the other blocks from their schematics, with junction areas and estimated wire loads between blocks. That run ended SIGNOFF PASS, and so did ``signoff run signoff/tfb_core.toml`` in the same CI run.
+Every figure in this datasheet comes from the run of ``signoff run signoff/troughfree.toml`` that ``.ci/run`` made on a fresh clone of commit c4615b8 on 2026-12-25, unless a row names another run. In that run the output stage (``tfb_core``) is simulated from its extracted layout and the other blocks from their schematics, with junction areas and estimated wire loads between blocks. That run ended SIGNOFF PASS, and so did ``signoff run signoff/tfb_core.toml`` in the same CI run.
 
 Pins
 ----
@@ -67,7 +67,7 @@ In power-down a header cuts vddo from the output PMOS, the bias mirrors are cut 
 
 With ``iqmon`` high a 1/20 copy of the amplifier (``tfb_replica``) follows ``in`` with nothing on its output, and a copy of its output NMOS sinks IQ/20 from ``atest``. Hold ``atest`` at 1.0 V. The replica has its own mismatch, so ``atest`` reads 72 to 115 percent of IQ/20 over 30 mismatch samples. Treat it as a go or no-go check of the output stage's bias (a dead stage or a lost reference reads near zero), not as a measurement of IQ.
 
-With ``vgmon`` high the test bus carries ``gp - gn``, which moves with the output-stage bias. The reading is within 2.96 mV of the gates' own voltage with a tester load of 100 pF parallel 10 MOhm on each bus line.
+With ``vgmon`` high the test bus carries ``gp - gn``, which moves with the output-stage bias. The reading is within 2.95 mV of the gates' own voltage with a tester load of 100 pF parallel 10 MOhm on each bus line.
 
 Test register
 -------------
@@ -238,7 +238,7 @@ The project's own rows for the test modes run in the same sign-off run, once wit
      - ss_hot, load to vss, set by the register
    * - ``gp - gn`` read back on the test bus
      - at most 5 mV
-     - 2.96 mV
+     - 2.95 mV
      - ss_cold, load to vss
    * - Recovery after power-down
      - at most 5 us

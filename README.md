@@ -30,7 +30,7 @@ The core (`tfb_core`: MPH, MPO, MNO, the stacks and the floating pair) is drawn 
 
 ## Results
 
-Every figure below comes from the run of `signoff run signoff/troughfree.toml` that `.ci/run` made on a fresh clone of commit 0f137d0 on 2026-12-25 (kind models, with the extracted core and the other blocks as schematic netlists with junction areas and estimated wire loads), at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C), and the project's own corner ss_cold_low (ss_cold with the passives low, the crossing that bounds the phase margin). The IQ row runs 30 fixed-seed mismatch samples at three temperatures, and the atest rows 30 samples at each corner. That run ended SIGNOFF PASS with its three planted faults caught (a Miller capacitor returned to vss, a nulling resistor ten times too long, and a register that takes three-bit frames), and `signoff/pending` is empty. The datasheet, `doc/datasheet.rst`, gives the same figures with the conditions of use.
+Every figure below comes from the run of `signoff run signoff/troughfree.toml` that `.ci/run` made on a fresh clone of commit c4615b8 on 2026-12-25 (kind models, with the extracted core and the other blocks as schematic netlists with junction areas and estimated wire loads), at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C), and the project's own corner ss_cold_low (ss_cold with the passives low, the crossing that bounds the phase margin). The IQ row runs 30 fixed-seed mismatch samples at three temperatures, and the atest rows 30 samples at each corner. That run ended SIGNOFF PASS with its three planted faults caught (a Miller capacitor returned to vss, a nulling resistor ten times too long, and a register that takes three-bit frames), and `signoff/pending` is empty. The datasheet, `doc/datasheet.rst`, gives the same figures with the conditions of use.
 
 signoff's table marks the analog rows "met on the schematic" because every block but the core is simulated from its schematic. The Source column below says which netlist of the core was used.
 
@@ -59,13 +59,13 @@ The project's own rows for the test modes come from the `testmodes` bench, which
 |---|---|---|---|
 | atest current against IQ/20, 30 samples | 50 to 150 % | 72.3 to 114.8 % | tt, sample 9 |
 | Replica start-up after `iqmon` rises | at most 5 us | 0.47 us | ss_hot, load to vss, set by the register |
-| `gp - gn` read back on the test bus | at most 5 mV | 2.96 mV | ss_cold, load to vss |
+| `gp - gn` read back on the test bus | at most 5 mV | 2.95 mV | ss_cold, load to vss |
 | Recovery after power-down | at most 5 us | 0.83 us | ss_cold, load to vss, set by the register |
 | Overshoot of `out` when power-down ends | at most 250 mV | 119 mV | ff_hot |
 | Supply current with the replica off | at most 320 uA | 231 uA | ff_hot |
 | Mode line at the buffer after the register's latch edge | at most 20 ns | 6.5 ns | ss_cold |
 
-The drive bench also prints the header's drop while sourcing, 7.8 mV at 5.78 mA at ss_hot (about 6.0 mV at 4.4 mA). `signoff run signoff/tfb_core.toml` in the same CI run passed (SIGNOFF PASS): zero DRC errors, an LVS match, capacitance extraction, the planted layout fault caught, and the core alone with bench stack and floating currents gives IQ of 98.7 uA at ss_cold to 156.0 uA at ff_hot on the extracted core. The whole CI run took 14 minutes on 8 cores.
+The drive bench also prints the header's drop while sourcing, 7.8 mV at 5.78 mA at ss_hot (about 6.0 mV at 4.4 mA). `signoff run signoff/tfb_core.toml` in the same CI run passed (SIGNOFF PASS): zero DRC errors, an LVS match, capacitance extraction, the planted layout fault caught, and the core alone with bench stack and floating currents gives IQ of 98.7 uA at ss_cold to 156.0 uA at ff_hot on the extracted core. The whole CI run took 15 minutes on 8 cores.
 
 ## Using it
 
