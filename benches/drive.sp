@@ -8,7 +8,7 @@ Vinp inpsrc 0 1.05
 Rinp inpsrc inp 1k
 Vinn innsrc 0 0.95
 Rinn innsrc inn 1k
-Xdut vdd vddo 0 inp inn out iref pd iqmon vgmon atest tbus_p tbus_n tfb_amp
+Xdut vdd vddo 0 inp inn out iref pd iqmon vgmon atest tbus_p tbus_n chclk tfb_amp
 Vforce out 0 {vdd-0.3}
 
 .control

@@ -7,7 +7,7 @@
 * 0.8 to 1.25 to 0.8 V in 100 us, after 20 us of settling
 Vin insrc 0 PWL(0 0.8 20u 0.8 70u 1.25 120u 0.8 130u 0.8)
 Rin insrc in 1k
-Xdut vdd vddo 0 in out iref pd iqmon vgmon atest tbus_p tbus_n tfb_buffer
+Xdut vdd vddo 0 in out iref pd iqmon vgmon atest tbus_p tbus_n chclk tfb_buffer
 
 * reference ladder to vss
 Rload out 0 5k

@@ -1,11 +1,11 @@
 * loop gain of tfb_amp, loop broken at inn
-.param tramp=1u pdlevel=0 cload=20p
+.param tramp=1u pdlevel=0 cload=20p state=0
 .include $ROOT/benches/tester.inc
 .include $ROOT/spice/tfb_amp.spice
 
 Vin insrc 0 1.0
 Rin insrc inp 1k
-Xdut vdd vddo 0 inp inn out iref pd iqmon vgmon atest tbus_p tbus_n tfb_amp
+Xdut vdd vddo 0 inp inn out iref pd iqmon vgmon atest tbus_p tbus_n chclk tfb_amp
 Rload out vlr 5k
 Cload out vlr {cload}
 
@@ -15,9 +15,18 @@ Rinn innfb inn 1k
 Cbreak inn acsrc 1T
 Vac acsrc 0 DC 0 AC 1
 
+* hold the divider in state A, or in B with state=1
+* The operating point of its latches is otherwise arbitrary, and ngspice drops a nodeset once
+* it falls back to gmin stepping, so the state node is pulled through 1 kOhm instead.
+Vstate statelevel 0 {state*vdd}
+Rstate xdut.xchop.q statelevel 1k
+.csparam vhalf={vdd/2}
+
 .control
-save v(out) v(inn)
+save v(out) v(inn) v(xdut.xchop.q)
 op
+let divider_state = v(xdut.xchop.q) gt vhalf
+echo "divider_state = $&divider_state"
 ac dec 40 1k 1G
 
 * return ratio and its phase

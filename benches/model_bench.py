@@ -12,7 +12,7 @@ from wrdata import fail, progress, read_table
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
-DECKS = ["loop", "drive", "powerdown", "model_modes", "model_slew", "model_swing", "model_step"]
+DECKS = ["loop", "drive", "powerdown", "offset", "model_modes", "model_slew", "model_swing", "model_step"]
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 SPICE_ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|error:|simulation\(s\) aborted|Timestep too small", re.M)
 
@@ -67,7 +67,9 @@ def parameters(figures, vdd):
         "POLE2_HZ": ("loop", need(figures, "loop", "pole2_mhz") * 1e6),
         "SLEW_RISE_V_PER_US": ("model_slew", need(figures, "model_slew", "slew_rise_v_per_us")),
         "SLEW_FALL_V_PER_US": ("model_slew", need(figures, "model_slew", "slew_fall_v_per_us")),
-        "OFFSET_V": ("model_step", need(figures, "model_step", "offset_mv") * 1e-3),
+        "OFFSET_A_V": ("offset", need(figures, "offset", "offset_a_mv") * 1e-3),
+        "OFFSET_B_V": ("offset", need(figures, "offset", "offset_b_mv") * 1e-3),
+        "CHOP_MEAN_V": ("offset", need(figures, "offset", "chop_offset_uv") * 1e-6),
         "OUT_LOW_V": ("model_swing", need(figures, "model_swing", "out_low_v")),
         "OUT_HIGH_DROP_V": ("model_swing", vdd - need(figures, "model_swing", "out_high_v")),
         "SOURCE_MAX_A": ("drive", need(figures, "drive", "source_ma") * 1e-3),
@@ -122,6 +124,9 @@ def main():
     print(f"slew_rise_v_per_us = {found['SLEW_RISE_V_PER_US'][1]:.4f}")
     print(f"slew_fall_v_per_us = {found['SLEW_FALL_V_PER_US'][1]:.4f}")
     print(f"idd_normal_ua = {found['IDD_NORMAL_A'][1] * 1e6:.3f}")
+    print(f"offset_a_mv = {found['OFFSET_A_V'][1] * 1e3:.4f}")
+    print(f"offset_b_mv = {found['OFFSET_B_V'][1] * 1e3:.4f}")
+    print(f"chop_offset_uv = {found['CHOP_MEAN_V'][1] * 1e6:.2f}")
     print(f"settle_transistor_ns = {transistor * 1e9:.3f}")
     print(f"settle_model_ns = {model * 1e9:.3f}")
     print(f"settle_error_pct = {settle_error_pct(model, transistor):.3f}")

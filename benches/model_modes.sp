@@ -13,7 +13,7 @@ Rvgedge vgedge mode_vgmon 1k
 
 Vin insrc 0 1.0
 Rin insrc in 1k
-Xdut vdd vddo 0 in out iref pd mode_iqmon mode_vgmon atest tbus_p tbus_n tfb_buffer
+Xdut vdd vddo 0 in out iref pd mode_iqmon mode_vgmon atest tbus_p tbus_n chclk tfb_buffer
 Rload out vlr 5k
 Cload out vlr 20p
 

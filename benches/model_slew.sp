@@ -6,7 +6,7 @@
 
 Vin insrc 0 PWL(0 0.8 2u 0.8 {2u+tedge} 1.25 5u 1.25 {5u+tedge} 0.8)
 Rin insrc in 1k
-Xdut vdd vddo 0 in out iref pd iqmon vgmon atest tbus_p tbus_n tfb_buffer
+Xdut vdd vddo 0 in out iref pd iqmon vgmon atest tbus_p tbus_n chclk tfb_buffer
 Rload out vlr 5k
 Cload out vlr 20p
 

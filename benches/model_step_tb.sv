@@ -24,13 +24,14 @@ module model_step_tb;
   tfb_buffer_model #(
     .UGF_HZ(UGF_HZ), .POLE2_HZ(POLE2_HZ),
     .SLEW_RISE_V_PER_US(SLEW_RISE_V_PER_US), .SLEW_FALL_V_PER_US(SLEW_FALL_V_PER_US),
-    .OFFSET_V(OFFSET_V), .OUT_LOW_V(OUT_LOW_V), .OUT_HIGH_DROP_V(OUT_HIGH_DROP_V),
+    .OFFSET_A_V(OFFSET_A_V), .OFFSET_B_V(OFFSET_B_V), .CHOP_MEAN_V(CHOP_MEAN_V),
+     .OUT_LOW_V(OUT_LOW_V), .OUT_HIGH_DROP_V(OUT_HIGH_DROP_V),
     .SOURCE_MAX_A(SOURCE_MAX_A), .SINK_MAX_A(SINK_MAX_A),
     .IDD_NORMAL_A(IDD_NORMAL_A), .IDD_POWERDOWN_A(IDD_POWERDOWN_A),
     .IDD_IQMON_A(IDD_IQMON_A), .IDD_VGMON_A(IDD_VGMON_A),
     .IATEST_A(IATEST_A), .GATE_P_V(GATE_P_V), .GATE_N_V(GATE_N_V)
   ) model (
-    .vdd(VDD_V), .in(in), .load_return(1.0), .pd(1'b0), .iqmon(1'b0), .vgmon(1'b0),
+    .vdd(VDD_V), .in(in), .load_return(1.0), .pd(1'b0), .iqmon(1'b0), .vgmon(1'b0), .chclk(1'b0),
     .out(out), .out_hiz(out_hiz), .idd(idd), .iatest(iatest), .tbus_p(tbus_p), .tbus_n(tbus_n),
     .tbus_hiz(tbus_hiz)
   );

@@ -6,7 +6,7 @@
 
 Vin insrc 0 1.0
 Rin insrc in 1k
-Xdut vdd vddo 0 in out iref pd iqmon vgmon atest tbus_p tbus_n tfb_buffer
+Xdut vdd vddo 0 in out iref pd iqmon vgmon atest tbus_p tbus_n chclk tfb_buffer
 Rload out vlr 5k
 Cload out vlr 20p
 

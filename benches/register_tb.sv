@@ -32,7 +32,7 @@ module register_tb;
 
   tfb_buffer_model model (
     .vdd(vdd), .in(vin), .load_return(load_return),
-    .pd(pd), .iqmon(iqmon), .vgmon(vgmon),
+    .pd(pd), .iqmon(iqmon), .vgmon(vgmon), .chclk(1'b0),
     .out(out), .out_hiz(out_hiz), .idd(idd), .iatest(iatest),
     .tbus_p(tbus_p), .tbus_n(tbus_n), .tbus_hiz(tbus_hiz)
   );

@@ -7,7 +7,7 @@
 * a dead output would sit 250 mV from the input
 Vin insrc 0 1.25
 Rin insrc in 1k
-Xdut vdd vddo 0 in out iref pd iqmon vgmon atest tbus_p tbus_n tfb_buffer
+Xdut vdd vddo 0 in out iref pd iqmon vgmon atest tbus_p tbus_n chclk tfb_buffer
 Rload out vlr 5k
 Cload out vlr 20p
 

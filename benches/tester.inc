@@ -26,3 +26,10 @@ Ctbusp tbus_p 0 100p
 Rtbusp tbus_p 0 10meg
 Ctbusn tbus_n 0 100p
 Rtbusn tbus_n 0 10meg
+
+* chopper clock
+* It runs when a run sets chop=1, and is otherwise held low, or high with chclkhigh=1.
+.param chop=0 chclkhigh=0 fchop=2meg duty=0.5
+Vchclk chclksrc 0 PULSE({(1-chop)*chclkhigh*vdd} {max(chop,chclkhigh)*vdd} {0.25/fchop} 2n 2n
++ {duty/fchop-2n} {1/fchop})
+Rchclk chclksrc chclk 1k

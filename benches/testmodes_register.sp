@@ -72,7 +72,7 @@ Vreturn loadret 0 PWL(0 1.0 {tpass} 1.0 {tpass+tedge} 0)
 
 Vin insrc 0 1.0
 Rin insrc in 1k
-Xdut vdd vddo 0 in out iref mode_pd mode_iqmon mode_vgmon atest tbus_p tbus_n tfb_buffer
+Xdut vdd vddo 0 in out iref mode_pd mode_iqmon mode_vgmon atest tbus_p tbus_n chclk tfb_buffer
 Rload out loadret 5k
 Cload out loadret 20p
 

@@ -6,7 +6,7 @@
 
 Vin insrc 0 SIN(1.0 0.2 100k 10u)
 Rin insrc in 1k
-Xdut vdd vddo 0 in out iref pd iqmon vgmon atest tbus_p tbus_n tfb_buffer
+Xdut vdd vddo 0 in out iref pd iqmon vgmon atest tbus_p tbus_n chclk tfb_buffer
 Vmload out outl 0
 Rload outl vlr 1k
 Cload outl vlr 20p

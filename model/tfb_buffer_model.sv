@@ -12,8 +12,13 @@ module tfb_buffer_model #(
   parameter real SLEW_RISE_V_PER_US = 4.077,
   parameter real SLEW_FALL_V_PER_US = 4.513,
 
-  // model_step run, out - in before the step
-  parameter real OFFSET_V = 545.4e-6,
+  // offset bench, out - in in each held state and the mean over whole chop periods
+  parameter real OFFSET_A_V = 545.4e-6,
+  parameter real OFFSET_B_V = 545.4e-6,
+  parameter real CHOP_MEAN_V = 545.4e-6,
+
+  // slowest chclk that counts as running, 400 kHz
+  parameter real CHOP_PERIOD_MAX_NS = 2500.0,
 
   // model_swing run, in swept rail to rail, load to 1.0 V
   parameter real OUT_LOW_V = 91.34e-3,
@@ -46,6 +51,7 @@ module tfb_buffer_model #(
   input  logic pd,
   input  logic iqmon,
   input  logic vgmon,
+  input  logic chclk,
   output real  out,
   output logic out_hiz,
   output real  idd,
@@ -71,6 +77,13 @@ module tfb_buffer_model #(
   real load_current;
   real sourced;
 
+  // chopper state, A after power-down
+  logic chop_b;
+  realtime last_edge;
+  realtime clock_period;
+  int edges;
+  real offset;
+
   function automatic real clamp(input real value, input real low, input real high);
     return value < low ? low : (value > high ? high : value);
   endfunction
@@ -78,6 +91,25 @@ module tfb_buffer_model #(
   initial begin
     integrator = 0.0;
     out = 0.0;
+    chop_b = 1'b0;
+    last_edge = 0.0;
+    clock_period = 0.0;
+    edges = 0;
+  end
+
+  // divide chclk by two
+  always @(posedge chclk or posedge pd) begin
+    if (pd) begin
+      chop_b <= 1'b0;
+      clock_period <= 0.0;
+      edges <= 0;
+    end else begin
+      chop_b <= !chop_b;
+      if (edges > 0)
+        clock_period <= $realtime - last_edge;
+      edges <= edges + 1;
+      last_edge <= $realtime;
+    end
   end
 
   // step the loop
@@ -89,7 +121,15 @@ module tfb_buffer_model #(
       integrator = load_return;
       out = load_return;
     end else begin
-      error = in + OFFSET_V - out;
+      // offset of the present state
+      // While chclk runs, each state carries the residual that moves the mean over whole
+      // periods to CHOP_MEAN_V. A clock with no rising edge for one and a half periods is held.
+      offset = chop_b ? OFFSET_B_V : OFFSET_A_V;
+      if (clock_period > 0.0 && clock_period < CHOP_PERIOD_MAX_NS
+          && $realtime - last_edge < 1.5 * clock_period)
+        offset = offset + CHOP_MEAN_V - 0.5 * (OFFSET_A_V + OFFSET_B_V);
+
+      error = in + offset - out;
       slew = (error > 0.0 ? SLEW_RISE_V_PER_US : SLEW_FALL_V_PER_US) * 1.0e6;
       rate = slew * $tanh(WGBW * error / slew);
       integrator = integrator + rate * DT;

@@ -1,11 +1,12 @@
 * tfb_amp two-stage class-AB amplifier
 
-.subckt tfb_amp vdd vddo vss inp inn out iref pd iqmon vgmon atest tbus_p tbus_n
+.subckt tfb_amp vdd vddo vss inp inn out iref pd iqmon vgmon atest tbus_p tbus_n chclk
 
 Xbias vdd vss iref pdi pdbi nbias pbias pstack nstack tfb_bias
-Xinput vdd vss inp inn gp gn nbias pbias tfb_input
+Xchop vdd vss chclk pdi ia iab ib ibb ma mab mb mbb tfb_chopclk
+Xinput vdd vss inp inn gp gn nbias pbias ia iab ib ibb ma mab mb mbb tfb_input
 Xcore vdd vddo vss gp gn out pstack nstack vddh hdrg tfb_core
-Xcomp vss gp gn out tfb_comp
+Xcomp vss gp gn out vddh tfb_comp
 Xctrl vdd vddo vss pd iqmon vgmon pdi pdbi hdrg vddh gp gn ren renb iqrep atest tbus_p tbus_n tfb_ctrl
 Xreplica vdd vss inp nbias pbias ren renb iqrep tfb_replica
 
@@ -20,5 +21,17 @@ Cwns nstack vss 10f
 Cwvddh vddh vss 10f
 Cwinp inp vss 10f
 Cwinn inn vss 10f
+
+* chopper phase lines
+* The clock block sits beside the first stage, so each line is a short run of about 30 um.
+Cwia ia vss 5f
+Cwiab iab vss 5f
+Cwib ib vss 5f
+Cwibb ibb vss 5f
+Cwma ma vss 5f
+Cwmab mab vss 5f
+Cwmb mb vss 5f
+Cwmbb mbb vss 5f
+Cwchclk chclk vss 10f
 
 .ends tfb_amp

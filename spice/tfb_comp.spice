@@ -1,6 +1,6 @@
 * tfb_comp Miller compensation
 
-.subckt tfb_comp vss gp gn out
+.subckt tfb_comp vss gp gn out vddh
 
 * gp branch
 XCP out cpz sky130_fd_pr__cap_mim_m3_1 W=37 L=37 $ 2.75 pF, half of Cc, 57 deg or more at the cold low-supply crossings with extracted core
@@ -8,6 +8,11 @@ XRP cpz gp vss sky130_fd_pr__res_high_po W=1.41 L=24 $ about 6 kOhm, left-half-p
 
 * gn branch
 XCN out cnz sky130_fd_pr__cap_mim_m3_1 W=37 L=37 $ other half of Cc
-XRN cnz gn vss sky130_fd_pr__res_high_po W=1.41 L=24 $ same zero on the NMOS side
+XRN cnz gn vss sky130_fd_pr__res_high_po W=1.41 L=18 $ about 4.5 kOhm, zero pulled up to take back the margin that XCX costs at gn
+
+* supply ripple cancel
+* gp follows the supply, so XCP draws a ripple current out of the gate pair that the loop reads as input.
+* XCX puts the same current back into gn from MPO's source, and both track as MIM capacitors.
+XCX vddh gn sky130_fd_pr__cap_mim_m3_1 W=37 L=37 $ equal to XCP
 
 .ends tfb_comp

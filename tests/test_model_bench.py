@@ -27,7 +27,7 @@ def test_parameters_scale_units():
     figures = {
         "loop": {"ugf_mhz": 10.0, "pole2_mhz": 20.0},
         "model_slew": {"slew_rise_v_per_us": 4.0, "slew_fall_v_per_us": 5.0},
-        "model_step": {"offset_mv": 0.5},
+        "offset": {"offset_a_mv": 0.5, "offset_b_mv": -0.25, "chop_offset_uv": 40.0},
         "model_swing": {"out_low_v": 0.1, "out_high_v": 1.7},
         "drive": {"source_ma": 6.0, "sink_ma": 12.0},
         "model_modes": {"idd_normal_ua": 190.0, "idd_iqmon_ua": 200.0, "idd_vgmon_ua": 189.0,
@@ -37,7 +37,9 @@ def test_parameters_scale_units():
     found = {name: value for name, (_, value) in model_bench.parameters(figures, 1.8).items()}
     assert found["UGF_HZ"] == pytest.approx(10e6)
     assert found["POLE2_HZ"] == pytest.approx(20e6)
-    assert found["OFFSET_V"] == pytest.approx(0.5e-3)
+    assert found["OFFSET_A_V"] == pytest.approx(0.5e-3)
+    assert found["OFFSET_B_V"] == pytest.approx(-0.25e-3)
+    assert found["CHOP_MEAN_V"] == pytest.approx(40e-6)
     assert found["OUT_HIGH_DROP_V"] == pytest.approx(0.1)
     assert found["SOURCE_MAX_A"] == pytest.approx(6e-3)
     assert found["SINK_MAX_A"] == pytest.approx(12e-3)

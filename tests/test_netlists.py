@@ -40,7 +40,7 @@ def test_level_uses_cells(level):
 
 def test_buffer_pins():
     assert read_block("tfb_buffer")["pins"] == [
-        "vdd", "vddo", "vss", "in", "out", "iref", "pd", "iqmon", "vgmon", "atest", "tbus_p", "tbus_n",
+        "vdd", "vddo", "vss", "in", "out", "iref", "pd", "iqmon", "vgmon", "atest", "tbus_p", "tbus_n", "chclk",
     ]
 
 
