@@ -4,11 +4,11 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/troughfree.toml
 CORE_CONFIG := signoff/tfb_core.toml
-BENCHES := quiescent loop thd drive startup powerdown follow
+BENCHES := quiescent loop thd drive startup powerdown follow chopclk offset offset_range noise psrr
 CORE_BENCHES := core_quiescent core_distortion
 CORNER ?= tt
 
-.PHONY: all sim test check signoff pending clean layout layout-png crossings iq-spread cload datasheet
+.PHONY: all sim test check signoff pending clean layout layout-png crossings iq-spread cload chop-cases datasheet
 
 all: sim
 
@@ -16,7 +16,7 @@ all: sim
 sim: layout
 	@for bench in $(BENCHES); do \
 		echo "== $$bench at $(CORNER)"; \
-		$(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
+		$(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) --samples 0 || exit 1; \
 	done
 	@for bench in $(CORE_BENCHES); do \
 		echo "== $$bench at $(CORNER)"; \
@@ -46,6 +46,11 @@ iq-spread: layout
 # The 30 pF point misses the 50 degree row at ss_cold_low, so signoff sim exits non-zero there.
 cload: layout
 	$(SIGNOFF) sim $(CONFIG) loop --samples 0 --at cload=20p,24p,28p,30p --out build/cload
+
+# chclk held high, and run at 0.5 and 4 MHz, outside CI
+chop-cases: layout
+	$(SIGNOFF) sim $(CONFIG) loop thd drive quiescent follow --corner tt,ss_cold_low,ff_hot --samples 0 --at chclkhigh=1 --out build/chop_cases/held_high
+	$(SIGNOFF) sim $(CONFIG) offset_range --corner tt,ss_cold,ff_hot --at fchop=500k,4meg --out build/chop_cases/clock_rate
 
 # redraw the datasheet's plots from the last sign-off run
 datasheet: layout-png

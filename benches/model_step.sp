@@ -11,7 +11,7 @@ Rload out vlr 5k
 Cload out vlr 20p
 
 .control
-save v(in) v(out)
+save v(insrc) v(in) v(out)
 tran 0.1n 5u 0 0.2n
 
 * input offset before the step
@@ -21,9 +21,11 @@ let offset_mv = offset*1e3
 echo "offset_mv = $&offset_mv"
 
 * write the record on an even 0.2 ns grid
+* The edge is taken from the source, because before the supply is up the input chopper's
+* well junctions pull the in pin below the source's level.
 set wr_singlescale
 set wr_vecnames
-linearize v(in) v(out)
-wrdata step.dat v(in) v(out)
+linearize v(insrc) v(out)
+wrdata step.dat v(insrc) v(out)
 .endc
 .end

@@ -30,9 +30,10 @@ Cload out vlr 20p
 
 .control
 save v(out) v(in) v(xdut.xamp.xchop.q)
+save v(xdut.xamp.ia) v(xdut.xamp.ib) v(xdut.xamp.ma) v(xdut.xamp.mb) v(xdut.xamp.mab) v(xdut.xamp.mbb)
 save @m.xdut.xamp.xinput.xmcg.msky130_fd_pr__nfet_01v8_lvt[id]
 save @m.xdut.xamp.xinput.xmcd.msky130_fd_pr__nfet_01v8_lvt[id]
-tran 1n 19.75u 0 5n
+tran 1n 19.75u 0 10n
 let error = v(out) - v(in)
 
 * chopped mean and ripple over 8 whole chop periods
@@ -71,6 +72,40 @@ if (level_low - out_min)*1e3 gt dip_mv
 end
 let chop_swing_mv = (level_high - level_low)*1e3
 
+* phases at the switches, one change each way
+meas tran ia_fall when v(xdut.xamp.ia)=vhalf fall=1 td=6u
+let t_from = ia_fall - 20n
+meas tran ib_rise when v(xdut.xamp.ib)=vhalf rise=1 td=$&t_from
+meas tran mb_rise when v(xdut.xamp.mb)=vhalf rise=1 td=$&t_from
+meas tran ma_fall when v(xdut.xamp.ma)=vhalf fall=1 td=$&t_from
+meas tran mbb_fall when v(xdut.xamp.mbb)=vhalf fall=1 td=$&t_from
+meas tran mab_rise when v(xdut.xamp.mab)=vhalf rise=1 td=$&t_from
+let t_from = ib_rise + 20n
+meas tran ib_fall when v(xdut.xamp.ib)=vhalf fall=1 td=$&t_from
+let t_from = ib_fall - 20n
+meas tran ia_rise when v(xdut.xamp.ia)=vhalf rise=1 td=$&t_from
+meas tran ma_rise when v(xdut.xamp.ma)=vhalf rise=1 td=$&t_from
+meas tran mb_fall when v(xdut.xamp.mb)=vhalf fall=1 td=$&t_from
+meas tran mab_fall when v(xdut.xamp.mab)=vhalf fall=1 td=$&t_from
+meas tran mbb_rise when v(xdut.xamp.mbb)=vhalf rise=1 td=$&t_from
+let gap_ab_ns = (ib_rise - ia_fall)*1e9
+let gap_ba_ns = (ia_rise - ib_fall)*1e9
+let overlap_ab_ns = (ma_fall - mb_rise)*1e9
+let overlap_ba_ns = (mb_fall - ma_rise)*1e9
+let overlap_bar_ab_ns = (mab_rise - mbb_fall)*1e9
+let overlap_bar_ba_ns = (mbb_rise - mab_fall)*1e9
+let gap_min_ns = min(gap_ab_ns, gap_ba_ns)
+let gap_max_ns = max(gap_ab_ns, gap_ba_ns)
+let overlap_min_ns = min(min(overlap_ab_ns, overlap_ba_ns), min(overlap_bar_ab_ns, overlap_bar_ba_ns))
+let overlap_max_ns = max(max(overlap_ab_ns, overlap_ba_ns), max(overlap_bar_ab_ns, overlap_bar_ba_ns))
+
+* overlap window inside the gap
+let inside_ab_ns = min(mb_rise, mbb_fall) - ia_fall
+let inside_ba_ns = min(ma_rise, mab_fall) - ib_fall
+let after_ab_ns = ib_rise - max(ma_fall, mab_rise)
+let after_ba_ns = ia_rise - max(mb_fall, mbb_rise)
+let window_margin_ns = min(min(inside_ab_ns, inside_ba_ns), min(after_ab_ns, after_ba_ns))*1e9
+
 * held states
 meas tran offset_a avg error from=16u to=17u
 meas tran offset_b avg error from=18.75u to=19.75u
@@ -100,5 +135,10 @@ echo "state_b = $&state_b"
 echo "sink_gn_ua = $&sink_gn_ua"
 echo "sink_dm_ua = $&sink_dm_ua"
 echo "sink_diff_na = $&sink_diff_na"
+echo "gap_min_ns = $&gap_min_ns"
+echo "gap_max_ns = $&gap_max_ns"
+echo "overlap_min_ns = $&overlap_min_ns"
+echo "overlap_max_ns = $&overlap_max_ns"
+echo "window_margin_ns = $&window_margin_ns"
 .endc
 .end

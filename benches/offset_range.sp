@@ -52,7 +52,7 @@ Cload out vlr 20p
 
 .control
 save v(out) v(in) v(xdut.xamp.xchop.q)
-tran 1n $&tend 0 5n
+tran 1n $&tend 0 10n
 let error = v(out) - v(in)
 
 * chopped means over 8 whole chop periods at each level

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was broken by reviewers who saw only the requirements and the plan, and the plan was corrected before the circuits were drawn. No limit was eased. A second reading of the plan against the specification added the cases SR-1 to SR-5, and a review of the changes after the first cut (the header, the replica and the register and layout rules) added DR-9 to DR-13. Each finding below has its failing case, how bad it is, what was done, and the test or run that covers it.
+The plan was broken by reviewers who saw only the requirements and the plan, and the plan was corrected before the circuits were drawn. No limit was eased. A second reading of the plan against the specification added the cases SR-1 to SR-5, and a review of the changes after the first cut (the header, the replica and the register and layout rules) added DR-9 to DR-13. A review of the chopped first stage added DR-14 to DR-18. Each finding below has its failing case, how bad it is, what was done, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -102,3 +102,28 @@ The plan was broken by reviewers who saw only the requirements and the plan, and
      - medium
      - The gp pull returns to vddh behind the header, so gp and MPO's source collapse together. Leaving power-down, the header turns on slowly through a weak driver while the pull still holds gp to vddh, so MPO never sees gate drive from a collapsed gp.
      - ``powerdown`` row at 125 C; ``overshoot`` and ``overshoot_vss`` rows of the ``testmodes`` bench
+   * - DR-14
+     - At ff_hot with chclk running, one feed sink sits on gn (0.45 V) and its twin on dm (1.79 V). The 1.34 V difference has the same sign in both chop states, so chopping leaves the sinks' systematic difference, about 0.5 mV at the input.
+     - high
+     - Both feed sinks sit beneath cascodes that stay in place, one into gn and one into dm, and CHS swaps the sinks beneath them, so both sink drains sit at one voltage. gm1 is taken from the unity-gain frequency.
+     - ``chop_sinks`` row (gn and dm cascode currents averaged over whole chop periods, 30 samples, every corner); one ``offset`` run at the fs, 1.98 V, 125 C crossing recorded in the design notes
+   * - DR-15
+     - With every chopper open during a 5 ns gap the floating pair loses its feed, gn rises about 40 mV and out dips about 5 mV at every phase change.
+     - high
+     - CHI breaks before make with a 2 to 5 ns gap. CHD, CHM and CHS make before break with under 1 ns of overlap, placed inside the CHI gap.
+     - ``chop_gap_min``, ``chop_gap_max``, ``chop_overlap`` rows of the ``chopclk`` bench at every corner; ``dip_mv`` printed and ``chop_ripple`` row of the ``offset`` bench; ``follow_chopped`` and ``startup_chopped`` rows
+   * - DR-16
+     - 500 Ohm of CHI with 1.5 pF of pair gate costs about 4 degrees at ss_cold_low and leaves about 53.5 degrees before the first stage is drawn.
+     - high
+     - The pair shrank to 96 um and CHI to 48 um of PMOS and 8 um of NMOS. The four choppers together take 2.45 degrees at ss_cold_low, measured against the same netlist with every switch shorted.
+     - ``pm`` and ``pm_state_b`` rows at every corner; ``thd`` and ``thd_chopped`` rows; the crossings run
+   * - DR-17
+     - The divider toggles on rising edges only and the benches ramp the supply with pd low, so held high and held low give the same state, the offset bench reads one state twice and the model gets no chopped part.
+     - medium
+     - The divider is held in reset while pd is high and starts in state A. State A is read after a pd pulse with chclk low and state B after exactly one rising edge.
+     - ``chop_state_a`` and ``chop_state_b`` rows of the ``offset`` bench (30 samples, every corner); ``chop_range_states`` row
+   * - DR-18
+     - At fs, 1.98 V, 125 C in power-down the mirror's output device leaks into the collapsed gp, about 1.38 uA with the wider mirror, and static drivers at L = 0.15 um add about 176 nA per um.
+     - low
+     - The mirror's supply is cut in power-down by two standard-threshold headers, one gated by each phase, because the low-threshold CHM switches alone leak about 4 uA there. Every logic device of ``tfb_chopclk`` uses L of 0.2 um or more.
+     - ``powerdown`` row and ``powerdown_chopped`` row at 125 C; power-down row of the crossings run

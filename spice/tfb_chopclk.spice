@@ -10,17 +10,17 @@ XCGP2 ckn chclk cgs vdd sky130_fd_pr__pfet_01v8 W=1.5 L=0.3 nf=1 ad=0.435 as=0.4
 XCGN1 ckn chclk vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
 XCGN2 ckn pdi vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds ckn low in power-down
 
-* clock phases
+* make both clock phases
 XCKN ck ckn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives four transmission gates
 XCKP ck ckn vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives four transmission gates
 XCKBN ckb ck vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives four transmission gates
 XCKBP ckb ck vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives four transmission gates
 
-* reset complement
+* invert the reset
 XRSN pdb pdi vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static logic
 XRSP pdb pdi vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static logic
 
-* master latch, open while chclk is low
+* divide by two, master open while chclk is low
 XMIN a ckb qb vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ input gate
 XMIP a ck qb vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ input gate
 XMGP1 b a vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nand with the reset complement
@@ -32,7 +32,7 @@ XMKP af b vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd
 XMFN a ck af vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper gate
 XMFP a ckb af vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper gate
 
-* slave latch, open while chclk is high
+* hold the state, slave open while chclk is high
 XSIN c ck b vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ input gate
 XSIP c ckb b vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ input gate
 XSGP1 sgs pdi vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair, twice the width
@@ -44,36 +44,38 @@ XSKP cf q vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd
 XSFN c ckb cf vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper gate
 XSFP c ck cf vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper gate
 
-* toggle input and fast state
+* buffer the state
 XQBN qb q vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ feeds the master, the CHI logic and the line driver
 XQBP qb q vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ feeds the master, the CHI logic and the line driver
 XQFN qf qb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static logic
 XQFP qf qb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static logic
 
-* delay lines
-* Each line is two RC sections with a threshold inverter between them, so one section rises
-* while the other falls. The sum of a rising and a falling crossing hardly moves with the
-* threshold, which shifts from 0.38 to 0.55 of the supply over the crossings.
-XD1N drv1 qb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 3 kOhm, a tenth of the line resistors
+* drive the delay lines
+* The capacitors are nfet gates, which follow the fet corner's oxide (about 4 percent), because
+* MIM capacitors at the passives corners widened the gap's spread from 1.6 to 2.4 times.
+XD1N drv1 qb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 3 kOhm, small against the line resistors
 XD1P drv1 qb vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as the nfet
 
-* gap line, sets the CHI gap
+* delay the CHI make
+* The gap line is two RC sections with a threshold between them, so one section rises while
+* the other falls. The sum of a rising and a falling crossing hardly moves with the threshold,
+* which shifts from 0.38 to 0.55 of the supply over the crossings.
 XRG1 drv1 gapline1 vss sky130_fd_pr__res_high_po W=0.35 L=22 $ about 22 kOhm
-XCG1 vss gapline1 vss vss sky130_fd_pr__nfet_01v8 W=2.6 L=2.5 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ about 54 fF
+XCG1 vss gapline1 vss vss sky130_fd_pr__nfet_01v8 W=2.6 L=2.5 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ about 50 fF above threshold
 XGT1N gapth1 gapline1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ threshold
 XGT1P gapth1 gapline1 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ threshold, drives the next section
 XRG2 gapth1 gapline2 vss sky130_fd_pr__res_high_po W=0.35 L=22 $ as the first section
 XCG2 vss gapline2 vss vss sky130_fd_pr__nfet_01v8 W=2.6 L=2.5 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ as the first section
 XGT2N qd gapline2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ threshold
-XGT2P qd gapline2 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ threshold, drives the next section
+XGT2P qd gapline2 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ threshold
 
-* overlap line, places the CHD, CHM and CHS change inside the gap
+* place the overlap inside the gap
 XRO1 drv1 ovline vss sky130_fd_pr__res_high_po W=0.35 L=10 $ about 10 kOhm
-XCO1 vss ovline vss vss sky130_fd_pr__nfet_01v8 W=2.6 L=2.5 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ about 54 fF
+XCO1 vss ovline vss vss sky130_fd_pr__nfet_01v8 W=2.6 L=2.5 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ about 50 fF above threshold
 XOT1N tap0 ovline vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ threshold
-XOT1P tap0 ovline vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ threshold, drives the next section
+XOT1P tap0 ovline vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ threshold
 
-* overlap taps
+* tap the overlap
 XTP1N tap1 tap0 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow tap, sets the overlap
 XTP1P tap1 tap0 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ slow tap
 XTP2N tap2 tap1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow tap, sets the overlap
@@ -83,7 +85,7 @@ XTP3P tap3 tap2 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.35 nf=1 ad=0.29 as=0.29 
 XTP4N tap4 tap3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow tap, sets the overlap
 XTP4P tap4 tap3 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ slow tap
 
-* CHI phases, break before make
+* decode CHI, break before make
 XGAP1 gas qd vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair, twice the width
 XGAP2 ga q gas vdd sky130_fd_pr__pfet_01v8 W=2 L=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair
 XGAN1 ga q vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static logic
@@ -93,7 +95,7 @@ XGBP2 nb qd vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.3 nf=1 ad=0.87 as=0.87 pd=6.
 XGBN1 nb qf gbs vss sky130_fd_pr__nfet_01v8 W=2 L=0.2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair
 XGBN2 gbs qd vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair
 
-* CHD, CHM and CHS phases, make before break
+* decode CHD, CHM and CHS, make before break
 XYP1 ys tap3 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair, twice the width
 XYP2 y tap1 ys vdd sky130_fd_pr__pfet_01v8 W=2 L=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair
 XYN1 y tap1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static logic
@@ -113,7 +115,7 @@ XPDBP2 mbl y mbs vdd sky130_fd_pr__pfet_01v8 W=2 L=0.3 nf=1 ad=0.58 as=0.58 pd=4
 XPDBN1 mbl y vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static logic
 XPDBN2 mbl pdi vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds mb low in power-down
 
-* CHI pre-drivers
+* buffer the CHI phases
 XNAN na ga vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives one output stage and the complement
 XNAP na ga vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=0.3 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as the nfet
 XNABN nab na vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one short stage of skew
@@ -121,7 +123,7 @@ XNABP nab na vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=0.3 nf=1 ad=1.74 as=1.74 pd=1
 XNBBN nbb nb vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as nab
 XNBBP nbb nb vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=0.3 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as nab
 
-* CHI drivers
+* drive the CHI gates
 XIAN ia na vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ edge under 1 ns into 150 fF at ss_cold
 XIAP ia na vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ edge under 1 ns into 150 fF at ss_cold, L=0.3 for leakage
 XIABN iab nab vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as ia
@@ -131,24 +133,24 @@ XIBP ib nb vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.3 nf=1 ad=2.32 as=2.32 pd=16.
 XIBBN ibb nbb vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as ia
 XIBBP ibb nbb vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as ia
 
-* CHD, CHM and CHS pre-drivers
-XNMAN nma mal vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives one output stage and the complement
-XNMAP nma mal vdd vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.3 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ as the nfet
-XNMABN nmab nma vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one short stage of skew
-XNMABP nmab nma vdd vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.3 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ as the nfet
-XNMBN nmb mbl vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as nma
-XNMBP nmb mbl vdd vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.3 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ as nma
-XNMBBN nmbb nmb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as nmab
-XNMBBP nmbb nmb vdd vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.3 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ as nmab
+* buffer the CHD, CHM and CHS phases
+XNMAN nma mal vss vss sky130_fd_pr__nfet_01v8 W=0.6 L=0.2 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ drives the ma driver and the nmab stage
+XNMAP nma mal vdd vdd sky130_fd_pr__pfet_01v8 W=1.8 L=0.3 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ as the nfet
+XNMABN nmab nma vss vss sky130_fd_pr__nfet_01v8 W=1.2 L=0.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ one short stage of skew, sized for the mab driver
+XNMABP nmab nma vdd vdd sky130_fd_pr__pfet_01v8 W=3.6 L=0.3 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78 $ as the nfet
+XNMBN nmb mbl vss vss sky130_fd_pr__nfet_01v8 W=0.6 L=0.2 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ as nma
+XNMBP nmb mbl vdd vdd sky130_fd_pr__pfet_01v8 W=1.8 L=0.3 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ as nma
+XNMBBN nmbb nmb vss vss sky130_fd_pr__nfet_01v8 W=1.2 L=0.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ as nmab
+XNMBBP nmbb nmb vdd vdd sky130_fd_pr__pfet_01v8 W=3.6 L=0.3 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78 $ as nmab
 
-* CHD, CHM and CHS drivers
+* drive the CHD, CHM and CHS gates
 XMAN ma nma vss vss sky130_fd_pr__nfet_01v8 W=0.6 L=0.2 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ edge under 1 ns into 50 fF at ss_cold
 XMAP ma nma vdd vdd sky130_fd_pr__pfet_01v8 W=2.4 L=0.3 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ edge under 1 ns into 50 fF at ss_cold
-XMABN mab nmab vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ edge under 1 ns into 100 fF at ss_cold
-XMABP mab nmab vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=0.3 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ edge under 1 ns into 100 fF at ss_cold
+XMABN mab nmab vss vss sky130_fd_pr__nfet_01v8 W=5 L=0.2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ edge under 1 ns into the 0.6 pF of CHD and CHM gates and a mirror header at ss_cold
+XMABP mab nmab vdd vdd sky130_fd_pr__pfet_01v8 W=30 L=0.3 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ as the nfet
 XMBN mb nmb vss vss sky130_fd_pr__nfet_01v8 W=0.6 L=0.2 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ as ma
 XMBP mb nmb vdd vdd sky130_fd_pr__pfet_01v8 W=2.4 L=0.3 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ as ma
-XMBBN mbb nmbb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as mab
-XMBBP mbb nmbb vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=0.3 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as mab
+XMBBN mbb nmbb vss vss sky130_fd_pr__nfet_01v8 W=5 L=0.2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as mab
+XMBBP mbb nmbb vdd vdd sky130_fd_pr__pfet_01v8 W=30 L=0.3 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ as mab
 
 .ends tfb_chopclk
