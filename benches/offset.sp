@@ -124,6 +124,11 @@ let sink_gn_ua = sink_gn*1e6
 let sink_dm_ua = sink_dm*1e6
 let sink_diff_na = (sink_gn - sink_dm)*1e9
 
+* keep out and in for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata offset.dat v(out) v(in) v(xdut.xamp.xchop.q)
+
 echo "chop_offset_uv = $&chop_offset_uv"
 echo "ripple_mv = $&ripple_mv"
 echo "dip_mv = $&dip_mv"

@@ -241,6 +241,88 @@ Test register and its flow
 
 The register-driven test-mode run (``testmodes_register``) could not use a second ``tran`` for the load returned to vss, because Icarus cannot start again inside the same ngspice process ("This VVP simulation has already run and can not be reused"), after which d_cosim reports no ports. Both load returns now run in one 320 us transient, and the load has its own return source that steps to vss at 160 us, so the second pass starts from the gate-monitor mode with the supply already up, not from power-up. The static-pin ``testmodes`` deck was changed to the same form, and both decks take their figures from one measurement file, ``benches/testmodes_measure.inc``. The register's edges reach the mode pins about 4 ns later than the static sources' and with a sharper slope, which moves the replica's start-up by up to 50 ns between the two runs. The tester pins enter the register through an ``adc_bridge`` with one threshold at half the supply, because a band would pass a ``tck`` edge as 0, x, 1 and clock the register twice. XSPICE cuts ngspice's truncation-error tolerance to 1 when a digital device is present, which moved the overshoot by 3 mV and the recovery by 30 ns against the static-pin run, so the deck sets ``xtrtol`` back to 7.
 
+Chopped first stage
+-------------------
+
+The chopped stage drops the top source into ``gp``. The mirror (M3, M4) carries the pair's current and the floating pair's feed on both sides, and a twin feed sink draws from the mirror's diode side, so the feed is a first-stage current that the choppers enclose. Both sinks sit beneath cascodes that stay in place (MCG into ``gn``, MCD into the diode side), and CHS swaps the sinks beneath them. CHI swaps the inputs at the pair's gates, CHD the pair's drains and CHM the mirror devices' drains.
+
+The first cut of this stage met the locked rows only after four changes:
+
+- The four choppers first took 5.3 degrees of phase margin at ss_cold_low, mostly CHD's 8.8 kOhm at ss_cold against the pair's 160 um of gate. Widening CHD alone made it worse, because its own capacitance then dominates. The pair shrank to 96 um (its matching no longer sets the offset), CHD to 12 um of PMOS and 1 um of NMOS and CHI to 48 um of each. The choppers now take 2.45 degrees, measured against the same netlist with every switch shorted.
+- The smaller pair cost THD at ss_hot (-56.1 dBc against -57.6). The tail rose from 30 to 40 uA, with 30 uA in each mirror device at MPO's density.
+- With CHM open in power-down the low-threshold switches still leaked about 300 nA per um into the collapsed ``gp`` at fs, 1.98 V, 125 C, 4.2 uA in all. Two standard-threshold headers (MHA on ``mab``, MHB on ``mbb``) cut the mirror's supply instead, so both are off only in power-down. They were first 150 um each, and were halved to 75 um when the clock block's supply current read 5.4 uA at ff_hot with their gates as load. With the narrower headers and the cascode change below, the ripple at ff_hot rose from 6.2 to 9.1 mV (``offset`` bench without mismatch).
+- The two feed sinks differed by 23.5 nA at ff_hot with L = 1 um cascodes, because the sinks sat at only 0.19 V. The cascodes moved to L = 2 um with an L = 4 um bias diode (sinks at about 0.27 V), which left 21 nA chopped. L = 4 um and W = 160 um brought it to 16 nA but put 11 pF on the cascode bias line, which its 1 uA took about 8 us to charge, so the buffer was still 9 mV off 2 us after power-up and the model row read 98 %. The cascodes are now L = 4 um and W = 80 um with two pbias units (2 uA) on their bias, which gives 13.6 nA at ff_hot and a start-up of 1.04 us at ss_cold.
+
+Chopper clock
+-------------
+
+``tfb_chopclk`` divides ``chclk`` by two in a static master-slave flip-flop with weak keepers, so a held ``chclk`` keeps the state, and ``pdi`` resets it to state A. ``chclk`` is gated with ``pdi`` at the first gate, with the ``pdi`` PMOS at the vdd end of the stack, so a clock that runs in power-down draws nothing from vdd. The CHI gap is set by two RC sections in series (``res_high_po`` into NMOS-gate capacitors) with a threshold inverter between them. One section rises while the other falls, so their summed delay hardly moves with the inverter's threshold, which shifts from 0.38 to 0.55 of the supply over the crossings. A shorter section places the make-before-break change of CHD, CHM and CHS inside the gap, and three slow inverters at L = 0.35 um set its overlap.
+
+Failures met while it was built:
+
+- One RC line into one threshold gave gaps of 3.4 and 4.0 ns in the two directions at tt. The two-section line fixed it.
+- At ss_cold and 1.62 V a threshold inverter detected a slow line 1.2 to 2.4 ns late, so the gap spread 2.3 times over the corners. Each threshold now drives the next section directly.
+- With MIM capacitors the passive corners alone spread the gap from 3.1 to 7.5 ns. NMOS-gate capacitors follow the transistor corner's oxide instead (about 4 percent), and the gap is now 2.6 to 4.4 ns. Note that these capacitors do not move with the passive corners of a run.
+- A low-threshold threshold inverter leaked about 1 uA per um at ff and fs, 125 C, and was not used.
+- pfet_01v8 at L = 0.2 um leaks about 1.2 nA per um at ff and 1.5 nA per um at fs with 1.98 V across it at 125 C, far more than the header's figure at 0.08 nA per um. Every PMOS of the block is at L = 0.3 um or more, and the block draws under 3 nA in power-down.
+- The first drivers were sized for the estimated gate loads (100 to 150 fF). The switches and the mirror headers load ``mab`` and ``mbb`` with about 0.6 pF and ``iab`` and ``ibb`` with about 0.3 pF, and in the buffer the overlap read 1.32 ns at ss_cold. The ``mab`` and ``mbb`` drivers and their pre-drivers were made about five times wider. The ``offset`` bench now reads the gap and the overlap at the switches themselves.
+
+Offset of the chopped stage
+---------------------------
+
+Chopping moves the offset of every enclosed device to the chop frequency, but it does not remove a difference between the nodes ``gp`` and ``dm``, because the mirror's diode is always on ``dm``. At balance at tt, ``gp`` sat 44 mV above ``dm``: the mirror at L = 2 um needs 0.519 V of VSG for 30 uA, while MPO at L = 0.75 um needs 0.478 V. The first stage's gain at ``gp`` is about 52 (gm1 of 453 uS over 8.7 uS of pair and mirror conductance), so both held states read +0.82 mV and the chopped mean +1.05 mV. A 4.5 kOhm ``res_high_po`` (XRS) now carries the twin sink's current between the diode node and the mirror's gates, so ``dm`` sits at ``gp``'s voltage at tt. The difference that it must cancel falls from 51 to 39 mV from cold to hot while the resistor rises, so the shift is right only near tt, and the row stays open. The three attempts are recorded in *Chopped offset* under ``doc/attempts``, and the ripple's in *Chopped ripple*.
+
+Input kick and the clocked rows
+-------------------------------
+
+The tracking, start-up and THD rows were repeated with ``chclk`` running. ``out`` tracks within about 2 mV, but the charge of CHI's switches kicks the ``in`` pin behind its 1 kOhm source by -47 and +18 mV for about 2 ns at each phase change. The ``follow`` and ``startup`` benches compare ``out`` with the ``in`` pin, so ``follow_chopped`` reads 75 mV and ``startup_chopped`` never settles, and THD loses up to 2 dB. The three attempts are recorded in *Clocked tracking, start-up and THD* under ``doc/attempts``, and the three rows stay open.
+
+Noise and supply rejection limits
+---------------------------------
+
+The buffer drives a 12-bit ADC on a 1.25 V range, whose LSB is 305 uV and whose quantization noise is 88 uVrms. The buffer's output noise from 1 Hz to 10 MHz may be as large as the ADC's own quantization noise, so that the ADC's SNR falls by at most 3 dB (half a bit). The ``noise`` bench drives ``in`` through 1 kOhm, and that resistor's noise is part of the figure, as a real source's would be. The supply is shared with switching regulators, and the rail is taken to carry 10 mV peak to peak of ripple at 1 MHz. That ripple must leave less than half an LSB (153 uV peak to peak) on ``out``, so the rejection of vdd and vddo together must be at least 20 log(10 mV / 153 uV) = 36.3 dB at 1 MHz.
+
+A stricter noise limit of 44 uVrms (1 dB of SNR) was weighed first. The unchopped buffer read 43.7 to 80.2 uVrms, mostly white noise of the feeds and the input pair over the closed-loop bandwidth, which chopping does not touch. The limit was set at the quantization noise instead, because a housekeeping ADC that reads supplies and temperatures gives up half a bit more readily than the buffer's bandwidth, which the phase margin and THD rows hold. The chopped buffer reads 39.8 to 66.8 uVrms over the corners and rejects 47.3 to 60.3 dB at 1 MHz (the ``.ci/run`` sign-off run of commit 21d0c58).
+
+Supply rejection at 1 MHz
+-------------------------
+
+The unchopped buffer rejected 1 MHz ripple on vdd and vddo together by only 23.6 to 28.6 dB. With both rails moving, ``gp`` follows the supply (0.993 of the ripple at tt, because MPF's gate sits on the PMOS stack from vdd), so the ``gp`` Miller capacitor carries the whole ripple and its current, about 17 uA per volt at 1 MHz, reaches the gate pair, which the loop reads as an input error. An equal MIM capacitor from ``vddh`` to ``gn`` (XCX) puts the same current back, and the ``gn`` nulling resistor was shortened from L = 24 to 18 um to hold the phase margin. The three attempts are recorded in *Supply rejection at 1 MHz* under ``doc/attempts``. They were made on the unchopped first stage. On the chopped stage the same capacitor gives 47.3 to 60.3 dB in the sign-off run of commit 21d0c58.
+
+Divider state in the AC benches
+-------------------------------
+
+An operating point of the divider's latches is arbitrary, and ngspice drops a ``.nodeset`` once it falls back to gmin stepping, which it does for this circuit. The ``loop`` deck therefore pulls the divider's ``q`` node to the wanted state through 1 kOhm from a bench source, and prints the state that it ran in. Without mismatch the two states are mirror images, and the ``pm`` and ``pm_state_b`` rows read the same.
+
+Run time of the clocked benches
+-------------------------------
+
+One run of the first ``offset`` deck, with the range, the start and stop of the clock and the held states in 70 us, took 4 min 17 s at tt, because every chop edge costs many time steps on about 560 transistors, 317 of them the extracted core's fingers (200 of them the header's). With 30 samples at five corners that alone would have taken most of CI's time. The bench was split. ``offset`` reads 8 whole chop periods at 1.0 V and the two held states in 20 us with a 10 ns largest step, about 50 s a run, and runs with 30 samples at every corner. ``offset_range`` reads the three input levels chopped and held and the start and stop of the clock without mismatch. The 10 ns step moved the chopped mean by 0.4 uV against a 5 ns step.
+
+The whole sign-off run of commit 21d0c58 took 40 minutes of its 47 in the specification rows, on 8 cores, against CI's 30-minute aim, with the offset bench's samples at tt only. The benches' own run times (core-minutes, from the run folders) were 72 for ``testmodes``, 68 for ``quiescent``, 62 for ``startup`` (a third of it the clocked rows), 32 for ``thd``, 23 for ``follow`` and 16 for the 31 ``offset`` runs. The offset rows now take their 30 samples at every corner, which adds about 63 core-minutes, so CI runs close to an hour. About 560 transistors are simulated in every run, and 200 of them are the header's fingers in the extracted core, which makes the header's finger count the largest lever on run time.
+
+Model with the chopper
+----------------------
+
+The model divides ``chclk`` by two, resets to state A with ``pd``, and takes each held state's offset and the chopped mean from the ``offset`` bench at its corner. While ``chclk`` runs (a rising edge within one and a half periods, and periods under 2.5 us) each state carries the residual that moves the mean over whole periods to the chopped mean. ``tests/test_model_chop.py`` steps it in Icarus with known offsets.
+
+The model row first read 97 % at tt. The transistor step was timed from the ``in`` pin, which sits below the source before the supply is up, because CHI's PMOS wells are at vdd and their junctions conduct. The settle script then found the input's half step during power-up. The ``model_step`` deck now writes the source's voltage as the input.
+
+Chopped mode outside CI
+-----------------------
+
+These runs were made on the design of commit 21d0c58 with the offset deck's record added, one command each, and are not part of CI.
+
+The offset rows with 30 samples at ss_cold, ss_hot, ff_hot and ss_cold_low (``signoff sim signoff/troughfree.toml offset --corner ss_cold,ss_hot,ff_hot,ss_cold_low``) gave a chopped mean of -155 to +669 uV (worst at ss_cold_low) and a ripple of 4.7 to 12.0 mV (worst at ff_hot), both missed as at tt. The rows that are met at tt were met at every corner: CHI gap 2.46 to 4.54 ns, overlap 0.27 to 0.76 ns, margin of the overlap inside the gap 0.69 ns or more, both held states right in every sample, and the feed sinks' systematic difference -15.5 to -2.5 nA.
+
+At the fs, 1.98 V, 125 C crossing (``signoff sim benches/crossings.toml offset powerdown --corner fs_198_hot_low,fs_198_hot_high --samples 0 --at temp=125``) the feed sinks differ by -11.6 nA with passives high and -11.5 nA with passives low, inside the 20 nA budget (DR-14). Power-down draws 314 nA with ``chclk`` held and 314 nA with it running (DR-18). The chopped mean there is -183 uV with passives low and -2.27 mV with passives high, where the level shift's resistor is at its high bound and shifts ``dm`` well past ``gp``.
+
+With ``chclk`` held high (``make chop-cases``, first command, at tt, ss_cold_low and ff_hot) every locked row that the run covers held: phase margin 57.6 to 67.6 degrees in both states, THD -56.7 dBc at worst, source current 7.99 mA and sink current 17.6 mA at least, supply current 253.8 uA at most and tracking error 2.95 mV at most. The IQ row was left out of that run. With a 30/70 ``chclk`` the chop duty is 49.96 to 49.99 percent at every corner (``chop_duty`` rows of the sign-off run). With ``chclk`` running in power-down, the supply current is that of the held clock within 0.5 nA (``powerdown_chopped`` rows). When ``chclk`` starts or stops mid-run, ``out`` moves by 3.6 to 7.5 mV and 0.12 to 0.33 mV (``offset_range`` bench of the sign-off run), so starting misses the ripple limit at two corners.
+
+With ``chclk`` at 0.5 and 4 MHz (``make chop-cases``, second command, without mismatch) the chopped mean at 1.0 V is 138, 217 and -35 uV at 0.5 MHz and 463, 373 and 426 uV at 4 MHz (tt, ss_cold, ff_hot), against 280, 281 and 153 uV at 2 MHz. The charge of each phase change adds to the mean in proportion to the clock rate, which shows that the switching's own part of the residual is about 100 uV at 2 MHz. The chopped gain error from 0.8 to 1.25 V is -0.16 to -0.31 % at 0.5 MHz and -0.23 to -0.38 % at 4 MHz, and the excursion when ``chclk`` starts reaches 7.7 mV at 4 MHz and ff_hot. Both held states were right in every run.
+
+The model bench was run once at ss_cold and once at ff_hot (``signoff sim signoff/troughfree.toml model --corner ss_cold,ff_hot``). At ff_hot the model settles in 70.1 ns against 67.4 ns for the transistors, 4.0 % apart. At ss_cold it settles in 64.8 ns against 133.0 ns, 51.3 % apart, far past the 14.4 % of the unchopped design. The cause was not looked into. The model row is held at tt only, where it reads 10.1 %.
+
 Testbench failures
 ------------------
 

@@ -111,12 +111,12 @@ The plan was broken by reviewers who saw only the requirements and the plan, and
      - With every chopper open during a 5 ns gap the floating pair loses its feed, gn rises about 40 mV and out dips about 5 mV at every phase change.
      - high
      - CHI breaks before make with a 2 to 5 ns gap. CHD, CHM and CHS make before break with under 1 ns of overlap, placed inside the CHI gap.
-     - ``chop_gap_min``, ``chop_gap_max``, ``chop_overlap`` rows of the ``chopclk`` bench at every corner; ``dip_mv`` printed and ``chop_ripple`` row of the ``offset`` bench; ``follow_chopped`` and ``startup_chopped`` rows
+     - ``chop_gap_min``, ``chop_gap_max``, ``chop_overlap_min``, ``chop_overlap_max`` and ``chop_window`` rows of the ``offset`` bench, read at the switches with 30 samples at every corner; ``dip_mv`` printed and ``chop_ripple`` row of the ``offset`` bench; ``follow_chopped`` and ``startup_chopped`` rows (all three open)
    * - DR-16
      - 500 Ohm of CHI with 1.5 pF of pair gate costs about 4 degrees at ss_cold_low and leaves about 53.5 degrees before the first stage is drawn.
      - high
      - The pair shrank to 96 um and CHI to 48 um of PMOS and 8 um of NMOS. The four choppers together take 2.45 degrees at ss_cold_low, measured against the same netlist with every switch shorted.
-     - ``pm`` and ``pm_state_b`` rows at every corner; ``thd`` and ``thd_chopped`` rows; the crossings run
+     - ``pm`` and ``pm_state_b`` rows at every corner; ``thd`` and ``thd_chopped`` rows (``thd_chopped`` is open). The crossings run has not been repeated for the chopped stage.
    * - DR-17
      - The divider toggles on rising edges only and the benches ramp the supply with pd low, so held high and held low give the same state, the offset bench reads one state twice and the model gets no chopped part.
      - medium
@@ -126,4 +126,4 @@ The plan was broken by reviewers who saw only the requirements and the plan, and
      - At fs, 1.98 V, 125 C in power-down the mirror's output device leaks into the collapsed gp, about 1.38 uA with the wider mirror, and static drivers at L = 0.15 um add about 176 nA per um.
      - low
      - The mirror's supply is cut in power-down by two standard-threshold headers, one gated by each phase, because the low-threshold CHM switches alone leak about 4 uA there. Every logic device of ``tfb_chopclk`` uses L of 0.2 um or more.
-     - ``powerdown`` row and ``powerdown_chopped`` row at 125 C; power-down row of the crossings run
+     - ``powerdown`` row and ``powerdown_chopped`` row at 125 C; one ``powerdown`` run at the fs, 1.98 V, 125 C crossing, recorded in the design notes (the whole crossings run has not been repeated)

@@ -20,6 +20,7 @@ from thd_fft import whole_period_record  # noqa: E402
 from wrdata import fail, progress, read_table  # noqa: E402
 
 WHERE = re.compile(r"^(\w+) temp=(-?[\d.]+) sample \d+$")
+SAMPLE = re.compile(r"^(\w+) sample (\d+)$")
 SIZE = (6.0, 3.6)
 DPI = 90
 
@@ -28,6 +29,7 @@ def parse_arguments():
     parser = argparse.ArgumentParser(description="Plot the datasheet's curves from a signoff run")
     parser.add_argument("run", help="the run's folder, such as build/signoff/troughfree")
     parser.add_argument("out", help="folder for the PNG files")
+    parser.add_argument("--wave", help="run folder whose offset bench wrote offset.dat, default the run itself")
     return parser.parse_args()
 
 
@@ -123,7 +125,7 @@ def plot_thd(run, out, corner, f0=100e3):
 
 def plot_startup(run, out):
     figure, (voltage, current) = plt.subplots(2, 1, figsize=(6.0, 5.0), sharex=True)
-    folders = sorted((run / "spec/startup").glob("*_trise_1u"))
+    folders = sorted(path for path in (run / "spec/startup").glob("*_trise_1u") if "chop" not in path.name)
     if not folders:
         fail(f"{run}/spec/startup has no 1 us ramp")
     for folder in folders:
@@ -154,6 +156,58 @@ def plot_step(run, out):
     save(figure, out / "model_step.png", run)
 
 
+def plot_offset(run, out):
+    # Gather each sample's held and chopped offsets
+    found = defaultdict(dict)
+    with open(run / "spec/values.csv", newline="") as stream:
+        for row in csv.DictReader(stream):
+            if row["row"] == "chop_offset" and (match := SAMPLE.match(row["where"])):
+                found[match[1]][int(match[2])] = float(row["value"]) / 1e3
+    if not found:
+        fail(f"{run}/spec/values.csv has no chop_offset samples")
+    held = defaultdict(dict)
+    for folder in sorted((run / "spec/offset").iterdir()):
+        log = folder / "run.log"
+        match = re.match(r"^(\w+?)_sample_(\d+)$", folder.name)
+        if not match or not log.is_file():
+            continue
+        text = log.read_text(errors="replace")
+        values = dict(re.findall(r"^(offset_[ab]_mv) = (\S+)$", text, re.M))
+        if len(values) != 2:
+            fail(f"{log} lacks the held offsets")
+        held[match[1]][int(match[2])] = (float(values["offset_a_mv"]), float(values["offset_b_mv"]))
+
+    figure, axis = plt.subplots(figsize=SIZE)
+    for number, corner in enumerate(sorted(found)):
+        samples = sorted(found[corner])
+        x = np.array(samples) + 0.15 * number
+        if corner in held:
+            axis.plot(x, [held[corner][sample][0] for sample in samples], "v", markersize=3, color=f"C{number}", alpha=0.5)
+            axis.plot(x, [held[corner][sample][1] for sample in samples], "^", markersize=3, color=f"C{number}", alpha=0.5)
+        axis.plot(x, [found[corner][sample] for sample in samples], "o", markersize=4, color=f"C{number}", label=corner)
+    axis.axhspan(-0.1, 0.1, color="grey", alpha=0.2, label="100 uV")
+    axis.set_xlabel("Mismatch sample")
+    axis.set_ylabel("out - in (mV)")
+    axis.set_title("held in state A (down) and B (up), chopped mean (dots)", fontsize=9)
+    axis.legend(fontsize=7, ncol=3)
+    axis.grid(alpha=0.3)
+    save(figure, out / "chop_offset.png", run)
+
+
+def plot_chop_wave(run, out, folder_name="tt_sample_1"):
+    folder = run / "spec/offset" / folder_name
+    time, output, source, state = record(folder / "offset.dat", 4).T
+    shown = (time >= 6e-6) & (time <= 9e-6)
+    figure, (voltage, divider) = plt.subplots(2, 1, figsize=(6.0, 4.4), sharex=True, height_ratios=[3, 1])
+    voltage.plot(time[shown] * 1e6, (source[shown] - 1.0) * 1e3, linewidth=0.6, color="grey", label="in pin - 1.0 V")
+    voltage.plot(time[shown] * 1e6, (output[shown] - 1.0) * 1e3, linewidth=0.9, label="out - 1.0 V")
+    voltage.set_ylim(-8, 8)
+    divider.plot(time[shown] * 1e6, state[shown], linewidth=0.8, color="C1", label="divider state q")
+    label_pair(voltage, divider, "Voltage (mV)", "q (V)", "Time (us)")
+    voltage.set_title(f"chclk at 2 MHz, {folder_name.replace('_', ' ')}", fontsize=9)
+    save(figure, out / "chop_wave.png", run)
+
+
 def worst_thd_corner(run):
     with open(run / "spec/values.csv", newline="") as stream:
         rows = [row for row in csv.DictReader(stream) if row["row"] == "thd"]
@@ -175,6 +229,8 @@ def main():
     plot_thd(run, out, worst_thd_corner(run))
     plot_startup(run, out)
     plot_step(run, out)
+    plot_offset(run, out)
+    plot_chop_wave(Path(arguments.wave) if arguments.wave else run, out)
 
 
 if __name__ == "__main__":

@@ -5,39 +5,39 @@
 // The defaults are the model bench's parameters at tt, with the core extracted.
 module tfb_buffer_model #(
   // loop bench, AC with the loop broken at inn
-  parameter real UGF_HZ = 10.57e6,
-  parameter real POLE2_HZ = 17.99e6,
+  parameter real UGF_HZ = 1.339e7,
+  parameter real POLE2_HZ = 1.891e7,
 
   // model_slew run, 0.8 to 1.25 V steps, 20 to 80 percent
-  parameter real SLEW_RISE_V_PER_US = 4.077,
-  parameter real SLEW_FALL_V_PER_US = 4.513,
+  parameter real SLEW_RISE_V_PER_US = 7.363,
+  parameter real SLEW_FALL_V_PER_US = 5.93,
 
   // offset bench, out - in in each held state and the mean over whole chop periods
-  parameter real OFFSET_A_V = 545.4e-6,
-  parameter real OFFSET_B_V = 545.4e-6,
-  parameter real CHOP_MEAN_V = 545.4e-6,
+  parameter real OFFSET_A_V = 9.179e-5,
+  parameter real OFFSET_B_V = 9.179e-5,
+  parameter real CHOP_MEAN_V = 2.793e-4,
 
   // slowest chclk that counts as running, 400 kHz
   parameter real CHOP_PERIOD_MAX_NS = 2500.0,
 
   // model_swing run, in swept rail to rail, load to 1.0 V
-  parameter real OUT_LOW_V = 91.34e-3,
-  parameter real OUT_HIGH_DROP_V = 52.69e-3,
+  parameter real OUT_LOW_V = 4.229e-3,
+  parameter real OUT_HIGH_DROP_V = 4.192e-2,
 
   // drive bench, out forced 0.3 V from each rail
-  parameter real SOURCE_MAX_A = 10.75e-3,
-  parameter real SINK_MAX_A = 21.75e-3,
+  parameter real SOURCE_MAX_A = 1.14e-2,
+  parameter real SINK_MAX_A = 2.166e-2,
 
   // powerdown bench, load to vss
-  parameter real IDD_POWERDOWN_A = 7.989e-9,
+  parameter real IDD_POWERDOWN_A = 4.966e-9,
 
   // model_modes run, vdd plus vddo with no load current, test bus under its tester load
-  parameter real IDD_NORMAL_A = 189.5e-6,
-  parameter real IDD_IQMON_A = 199.3e-6,
-  parameter real IDD_VGMON_A = 188.6e-6,
+  parameter real IDD_NORMAL_A = 2.127e-4,
+  parameter real IDD_IQMON_A = 2.226e-4,
+  parameter real IDD_VGMON_A = 2.117e-4,
   parameter real IATEST_A = 6.352e-6,
-  parameter real GATE_P_V = 1.314,
-  parameter real GATE_N_V = 513.6e-3,
+  parameter real GATE_P_V = 1.316,
+  parameter real GATE_N_V = 5.148e-1,
 
   // load for which the loop figures hold
   parameter real LOAD_OHM = 5.0e3,

@@ -1,7 +1,7 @@
 Supply rejection at 1 MHz
 =========================
 
-The row ``psrr_1mhz`` asks for at least 36.3 dB of rejection of 1 MHz ripple on vdd and vddo together. Before these attempts the ``psrr`` bench read 23.6 to 28.6 dB over the five corners. Driven one pin at a time, vddo alone gave 27.5 dB and vdd alone 39.7 dB at tt. The attempts below work on ``tfb_comp`` and the wiring of ``tfb_amp`` only, because the first stage is being redrawn and the core is drawn and extracted.
+The row ``psrr_1mhz`` asks for at least 36.3 dB of rejection of 1 MHz ripple on vdd and vddo together. Before these attempts the ``psrr`` bench read 23.6 to 28.6 dB over the five corners. Driven one pin at a time, vddo alone gave 27.5 dB and vdd alone 39.7 dB at tt. The attempts below work on ``tfb_comp`` and the wiring of ``tfb_amp`` only, because the first stage was being redesigned for chopping at the same time and the core is drawn and extracted. They were made on the unchopped first stage, and the kept change was then measured again on the chopped one (see the design notes).
 
 Every figure comes from ``signoff sim`` on ``signoff/troughfree.toml`` with the extracted core and the other blocks as schematics, one bench at one corner:
 

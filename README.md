@@ -9,16 +9,21 @@ The buffer is a two-stage Miller amplifier. A low-threshold NMOS pair with a low
             |  pstack (sink), nstack (source)                 |
             v                                                 v
  in  -->+ [tfb_input] -------- gp ---+-------------------+   vddo
- out -->-  nlvt pair, plvt mirror,   |    [tfb_core]     |    |
-           top source into gp        |    MPF     MNF    |  [MPH] header
+ out -->-  CHI, nlvt pair, CHD,      |    [tfb_core]     |    |
+           plvt mirror with CHM      |    MPF     MNF    |  [MPH] header
                                      |    (floating)     +--[MPO]
-           bottom sink from gn - gn -+-------------------+    +------ out
+           twin feed sinks with CHS  |                   |    +------ out
+           beneath cascodes --- gn --+-------------------+    |
                                       MP5, MP6 / MN7, MN8 +--[MNO]
- [tfb_comp] Miller capacitors with nulling resistors from out to gp and to gn
+ [tfb_comp] Miller capacitors with nulling resistors from out to gp and to gn,
+            and a ripple-cancel capacitor from vddh to gn
+ chclk -->[tfb_chopclk]--> divide by two, phases for CHI, CHD, CHM and CHS
  in -->[tfb_replica] 1/20 unloaded copy of the amplifier, its MNO copy -> iqrep
  pd, iqmon, vgmon -->[tfb_ctrl]--> bias kill, header gate, gp and gn pulls,
                                    replica enable, atest, tbus_p, tbus_n
 ```
+
+The first stage is chopped. `tfb_chopclk` divides `chclk` by two and drives four choppers: CHI swaps the inputs at the pair's gates, CHD the pair's drains, CHM the mirror devices' drains and CHS the two feed sinks beneath their cascodes. CHI breaks before make and the other three make before break, inside CHI's gap. With `chclk` held at either level the first stage is not chopped, and the divider keeps its state. `pd` resets the divider to state A.
 
 In power-down the header MPH cuts vddo from MPO's source (`vddh`), the bias mirrors are cut, `gp` is pulled to `vddh` and `gn` to vss, so the output floats. The IQ monitor takes its current from `tfb_replica`, a 1/20 copy of the amplifier that follows `in` with nothing on its output, so `atest` reads IQ/20 whatever the load on `out`. The replica runs only while `iqmon` is high.
 
@@ -30,42 +35,52 @@ The core (`tfb_core`: MPH, MPO, MNO, the stacks and the floating pair) is drawn 
 
 ## Results
 
-Every figure below comes from the run of `signoff run signoff/troughfree.toml` that `.ci/run` made on a fresh clone of commit c4615b8 on 2026-12-25 (kind models, with the extracted core and the other blocks as schematic netlists with junction areas and estimated wire loads), at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C), and the project's own corner ss_cold_low (ss_cold with the passives low, the crossing that bounds the phase margin). The IQ row runs 30 fixed-seed mismatch samples at three temperatures, and the atest rows 30 samples at each corner. That run ended SIGNOFF PASS with its three planted faults caught (a Miller capacitor returned to vss, a nulling resistor ten times too long, and a register that takes three-bit frames), and `signoff/pending` is empty. The datasheet, `doc/datasheet.rst`, gives the same figures with the conditions of use.
+Every figure below comes from the run of `signoff run signoff/troughfree.toml` that `.ci/run` made on a fresh clone of commit 21d0c58 on 2026-12-25 (kind models, with the extracted core and the other blocks as schematic netlists with junction areas and estimated wire loads), at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C), and the project's own corner ss_cold_low (ss_cold with the passives low). The IQ row runs 30 fixed-seed mismatch samples at three temperatures at tt, ss_cold and ff_hot; the atest and offset rows ran 30 samples at tt in that run. Every locked row was met with `chclk` held low, and the four planted faults were caught (a Miller capacitor returned to vss, a nulling resistor ten times too long, a register that takes three-bit frames, and a drain-chopper switch on the wrong phase). The run ended SIGNOFF FAIL, because `chop_start_stop` missed at ff_hot and was not yet listed. It is listed now, so `signoff/pending` holds six rows of the chopped mode, each with its reason and best figure, and the buffer is not signed off until they are met. After that run the offset rows were given their 30 samples at every corner, whose figures are in the design notes. The datasheet, `doc/datasheet.rst`, gives the figures with the conditions of use. That CI run took 47 minutes on 8 cores, past CI's 30-minute aim, and with the offset rows' samples at every corner it takes about an hour. The design notes give the run time of each bench. `make crossings`, `make iq-spread` and `make cload` were last run before the first stage was chopped.
 
-signoff's table marks the analog rows "met on the schematic" because every block but the core is simulated from its schematic. The Source column below says which netlist of the core was used.
-
-| Row | Limit | Worst figure | Where | Source |
-|---|---|---|---|---|
-| Output-stage quiescent current | 50 to 200 uA | 87.5 to 187.2 uA | ss_cold at -40 C; ff_hot at 125 C, sample 25 | extracted core |
-| Phase margin | at least 50 deg | 57.6 deg | ss_cold_low | extracted core |
-| THD, 0.4 Vpp at 100 kHz into 1 kOhm and 20 pF | at most -55 dBc | -57.6 dBc | ss_hot | extracted core |
-| Source current, 0.3 V below vdd | at least 4 mA | 5.78 mA | ss_hot | extracted core |
-| Sink current, 0.3 V above vss | at least 4 mA | 13.0 mA | ss_hot | extracted core |
-| Total supply current | at most 320 uA | 189 uA | tt | extracted core |
-| Start-up after a 1 us to 1 ms supply ramp | at most 20 us | 0.43 us | ss_cold, 1 us ramp | extracted core |
-| Tracking error, 0.8 to 1.25 V, typical | at most 5 mV | 0.96 mV | tt | extracted core |
-| Tracking error, 0.8 to 1.25 V | at most 5 mV | 1.87 mV | ff_hot | extracted core |
-| Model against transistors, settling to 1 mV after a 50 mV step | at most 15 % | 8.3 % (model 66.5 ns, transistors 61.4 ns) | tt | model; extracted core |
-| Test register bench, failed checks | 0 | 0 | Icarus | RTL and model |
-| Test register reset test, unknown outputs | 0 | 0 | Icarus | RTL |
-| Test register route violations | 0 | 0 | OpenROAD, sky130hd | routed layout |
-| Test register setup slack, slow and fast, 5 % derate | at least 0 ns | 9.65 ns; 9.87 ns | slow; fast Liberty | routed layout |
-| Test register hold slack, slow and fast, 5 % derate | at least 0 ns | 0.91 ns; 0.24 ns | slow; fast Liberty | routed layout |
-| Power-down supply current at 125 C (stretch) | at most 1000 nA | 258 nA | ff_hot | extracted core |
-
-The project's own rows for the test modes come from the `testmodes` bench, which drives the mode pins as static tester pins, and the `testmodes_register` bench, where `tfb_testreg` runs in Icarus through d_cosim and drives the pins through kit buffer cells, in the same run. Each runs with the load returned to 1.0 V and again with 5 kOhm from `out` to vss, and the worse figure is given.
+signoff's table marks the analog rows "met on the schematic" because every block but the core is simulated from its schematic. The core is the extracted layout in every row.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| atest current against IQ/20, 30 samples | 50 to 150 % | 72.3 to 114.8 % | tt, sample 9 |
-| Replica start-up after `iqmon` rises | at most 5 us | 0.47 us | ss_hot, load to vss, set by the register |
-| `gp - gn` read back on the test bus | at most 5 mV | 2.95 mV | ss_cold, load to vss |
-| Recovery after power-down | at most 5 us | 0.83 us | ss_cold, load to vss, set by the register |
-| Overshoot of `out` when power-down ends | at most 250 mV | 119 mV | ff_hot |
-| Supply current with the replica off | at most 320 uA | 231 uA | ff_hot |
-| Mode line at the buffer after the register's latch edge | at most 20 ns | 6.5 ns | ss_cold |
+| Output-stage quiescent current | 50 to 200 uA | 88.6 to 181.0 uA | ss_cold at -40 C; ff_hot at 125 C |
+| Phase margin, both held chop states | at least 50 deg | 54.3 deg | ss_cold |
+| THD, 0.4 Vpp at 100 kHz into 1 kOhm and 20 pF | at most -55 dBc | -56.1 dBc | ss_cold |
+| Source current, 0.3 V below vdd | at least 4 mA | 6.12 mA | ss_hot |
+| Sink current, 0.3 V above vss | at least 4 mA | 12.9 mA | ss_hot |
+| Total supply current | at most 320 uA | 212.7 uA | tt |
+| Start-up after a 1 us to 1 ms supply ramp | at most 20 us | 1.04 us | ss_cold, 1 us ramp |
+| Tracking error, 0.8 to 1.25 V, typical | at most 5 mV | 1.54 mV | tt |
+| Tracking error, 0.8 to 1.25 V | at most 5 mV | 2.95 mV | ff_hot |
+| Model against transistors, settling to 1 mV after a 50 mV step | at most 15 % | 10.1 % | tt |
+| Test register bench, failed checks; reset test, unknown outputs | 0 | 0; 0 | Icarus |
+| Test register route violations; setup and hold slack, slow and fast | 0; at least 0 ns | 0; 9.65, 9.87, 0.91, 0.24 ns | OpenROAD, sky130hd |
+| Power-down supply current at 125 C (stretch) | at most 1000 nA | 241 nA | ff_hot |
 
-The drive bench also prints the header's drop while sourcing, 7.8 mV at 5.78 mA at ss_hot (about 6.0 mV at 4.4 mA). `signoff run signoff/tfb_core.toml` in the same CI run passed (SIGNOFF PASS): zero DRC errors, an LVS match, capacitance extraction, the planted layout fault caught, and the core alone with bench stack and floating currents gives IQ of 98.7 uA at ss_cold to 156.0 uA at ff_hot on the extracted core. The whole CI run took 15 minutes on 8 cores.
+The project's own rows for the test modes (static tester pins, and the register in Icarus through d_cosim) were all met: atest 82 to 124 % of IQ/20 over 30 samples, replica start 0.53 us, read-back 2.94 mV, recovery 1.09 us, overshoot 120 mV, supply with the replica off 254 uA, mode line 6.5 ns after the latch edge.
+
+The project's own rows for the chopped mode, with `chclk` at 2 MHz:
+
+| Row | Limit | Figure | Where |
+|---|---|---|---|
+| Mean of out - in over 8 chop periods at 1.0 V, 30 samples | -100 to 100 uV | 138 to 396 uV, missed | tt |
+| Ripple on out, 30 samples | at most 6 mV | 7.95 to 12.9 mV, missed | tt |
+| Held offset, state A and state B | -5 to 5 mV | 0.092 mV | tt |
+| Divider state after a pd pulse; after one rising edge, 30 samples | A; B | A; B | tt |
+| CHI gap at the switches, 30 samples | 2 to 5 ns | 3.10 to 3.44 ns | tt |
+| Overlap of CHD, CHM and CHS at the switches, 30 samples | 0 to 1 ns | 0.36 to 0.54 ns | tt |
+| Margin of the overlap inside the CHI gap, 30 samples | at least 0 ns | 0.89 ns | tt |
+| Systematic current of the feed sinks, 30 samples | -20 to 20 nA | -10.7 nA | tt |
+| Chop duty with a 30/70 chclk | 49 to 51 % | 49.96 to 49.99 % | every corner |
+| Clock block supply current | at most 5 uA | 4.40 uA | ff_hot |
+| Excursion when chclk starts; stops | at most 6 mV | 7.49 mV, missed; 0.33 mV | ff_hot |
+| THD with chclk running | at most -55 dBc | -54.69 dBc, missed | ss_cold |
+| Tracking error with chclk running | at most 5 mV | 109 mV, missed | ff_hot |
+| Start-up with chclk running | at most 20 us | never settles, missed | every corner |
+| Supply current with chclk running | at most 320 uA | 215.6 uA | tt |
+| Power-down current at 125 C with chclk running | at most 1000 nA | 241 nA | ff_hot |
+| Output noise, 1 Hz to 10 MHz, chclk held | at most 88 uVrms | 66.8 uVrms | ff_hot |
+| Supply rejection at 1 MHz, vdd and vddo together | at least 36.3 dB | 47.3 dB | ss_hot |
+
+The tracking and start-up misses come from the input chopper's charge, which kicks the `in` pin behind the bench's 1 kOhm source for about 2 ns at each phase change, while `out` tracks within about 2 mV. The chopped offset misses because the difference between the nodes `gp` and `dm` is not chopped. The records of three attempts on each open row are in `doc/attempts/`, and the design notes explain each cause.
 
 ## Using it
 
@@ -80,6 +95,7 @@ You need the sign-off command `signoff`, which is installed on the project's mac
 | `make crossings` | runs the shortest benches at 66 crossings of process, supply, temperature and passives and prints the worst figure of each row (12 minutes on 8 cores, outside CI) |
 | `make iq-spread` | runs the IQ row with 300 mismatch samples at ff_hot, 125 C and at ss_cold, -40 C (outside CI) |
 | `make cload` | runs the loop bench at every corner with 20 to 30 pF of load capacitance (outside CI; the 30 pF point misses the phase-margin row at ss_cold_low, so it exits non-zero) |
+| `make chop-cases` | runs the loop, THD, drive, quiescent and follow benches with `chclk` held high, and the range bench with `chclk` at 0.5 and 4 MHz (outside CI) |
 | `make datasheet` | redraws the datasheet's plots in `doc/` from the last `signoff run` in `build/signoff/troughfree` and the layout picture |
 | `bash .ci/run` | installs the packages, then `make check`, then prints the test count |
 
@@ -100,6 +116,7 @@ You need the sign-off command `signoff`, which is installed on the project's mac
 | vgmon | input | connects gp and gn to tbus_p and tbus_n through 20 kOhm each |
 | atest | analog | replica current IQ/20 at zero output current, sunk from the tester, whatever the load on out |
 | tbus_p, tbus_n | analog | the voltage between the output gates |
+| chclk | input | chopper clock, 2 MHz, logic levels on vdd; held at either level, the first stage is not chopped |
 
 `tfb_amp` is the same circuit with `inp` and `inn` as pins, and `tfb_buffer` ties `inn` to `out`. Both are included by the testbenches and are not listed as cells.
 
@@ -114,5 +131,5 @@ You need the sign-off command `signoff`, which is installed on the project's mac
 | `benches/` | ngspice testbenches, the shared tester pins, the measurement scripts (THD, start-up and step settling), the test-mode measurement shared by both test-mode decks, the model bench, the register's Icarus bench, the flow script, the header leakage deck and the crossings run with its configuration |
 | `layout/` | the klayout.db script that draws `tfb_core` |
 | `signoff/` | configurations, the locked limits and the pending list |
-| `tests/` | tests of the measurement scripts, the model bench, the crossings script and the netlist rules, and the planted faults |
-| `doc/` | the datasheet with its plots and their script, design review findings, design notes, and the layout picture with the script that makes it |
+| `tests/` | tests of the measurement scripts, the model bench, the model's chopper (with its Icarus bench in `tests/cases/`), the crossings script and the netlist rules, and the planted faults |
+| `doc/` | the datasheet with its plots and their script, design review findings, design notes, the records of three attempts on each open row (`doc/attempts/`), and the layout picture with the script that makes it |
