@@ -337,3 +337,8 @@ The ``testmodes`` bench could not find the recovery after power-down, because th
 The planted layout fault was not caught at first, because ``make layout`` found the ``layout/`` folder and reported nothing to do. The target is phony.
 
 The ``drive`` bench first probed ``v(xdut.xcore.vddh)``, which does not exist, because ``vddh`` is a pin of ``tfb_core`` and takes its name from the level above. It probes ``v(xdut.vddh)`` of ``tfb_amp``.
+
+The ``noise`` bench could not take its densities with ``meas``, which ngspice refuses on a noise plot, so each density comes from a single-frequency ``.noise`` run. With ``save v(out)`` in the deck, ``.noise`` kept no data, so the deck saves nothing of its own. The ``psrr`` bench first echoed the names that ``meas`` had already printed, which gave signoff two readings of each, so it no longer echoes them.
+
+The first ``offset`` deck timed the chopper phases with the n-th crossing of each line, which paired edges of different state changes and read gaps of -997 ns. Each edge is now searched for after the edge that starts its change.
+
