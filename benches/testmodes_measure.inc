@@ -42,8 +42,11 @@ while run < 2
 
   * find the last exit from either band after power-down
   * The vddo band is taken about the normal phase of the same pass, since the vss return adds its load current.
+  * Take the last time step outside a band, so a run that never comes back reads the whole window
+  * and one that never leaves reads zero, where a crossing search would void the run.
   let outside = (abs(v(out)-v(in)) gt 5m) or (abs(i(Vmddo)-inormal) gt 0.05*abs(inormal))
-  meas tran tlast when outside=0.5 cross=last from=$&at_pdoff to=$&at_iqon
+  let window = (time gt at_pdoff) and (time le at_iqon)
+  let tlast = vecmax(outside*window*time)
   let recover_us = (tlast-at_pdoff)*1e6
   if recover_us < 0
     let recover_us = 0
