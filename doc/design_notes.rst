@@ -396,3 +396,5 @@ The ``noise`` bench could not take its densities with ``meas``, which ngspice re
 
 The first ``offset`` deck timed the chopper phases with the n-th crossing of each line, which paired edges of different state changes and read gaps of -997 ns. Each edge is now searched for after the edge that starts its change.
 
+
+The ``testmodes`` bench found the recovery after power-down with a crossing search for the last exit from the 5 mV and 5 % bands. At tt sample 24 the high-gain stage's held offset of 7.1 mV keeps ``out`` outside the 5 mV band for good, so the search found nothing, signoff voided the run, and the ``atest_ratio`` rows had no figure for that sample. The bench now takes the last time step outside either band. A run that never comes back reads the whole 30 us window, which fails the ``recover`` rows, and a run that never leaves reads zero. The bands and limits are unchanged. With 30 samples at tt the atest rows read 84.0 to 125.0 %, and sample 24 reads 105.9 % with a recovery of 30 us (``signoff sim signoff/troughfree.toml testmodes --corner tt --samples 30`` on commit a663444). ``tests/test_testmodes_measure.py`` runs the measures on known waveforms.
