@@ -7,7 +7,8 @@ Xchop vdd vss chclk pdi ia iab ib ibb ma mab mb mbb tfb_chopclk
 Xinput vdd vss inp inn gp gn nbias pbias pstack nstack ia iab ib ibb ma mab mb mbb tfb_input
 Xcore vdd vddo vss gp gn out pstack nstack vddh hdrg tfb_core
 Xcomp vss gp gn out vddh tfb_comp
-Xctrl vdd vddo vss pd iqmon vgmon pdi pdbi hdrg vddh gp gn ren renb iqrep atest tbus_p tbus_n tfb_ctrl
+Xctrl vdd vddo vss pd iqmon vgmon pdi pdbi hdrg vddh gp gn ren renb iqrep atest tbus_p tbus_n vgmon_buf vgmon_bar tbus_drive_p tbus_drive_n tfb_ctrl
+Xbusbuf vdd vss vgmon_buf vgmon_bar nbias pbias gp gn tbus_drive_p tbus_drive_n tbus_p tbus_n tfb_busbuf
 Xreplica vdd vss inp nbias pbias ren renb iqrep tfb_replica
 
 * estimated wire loads between blocks
@@ -21,6 +22,13 @@ Cwns nstack vss 10f
 Cwvddh vddh vss 10f
 Cwinp inp vss 10f
 Cwinn inn vss 10f
+
+* test-bus buffers
+* They sit beside tfb_ctrl, so only the bias lines run far.
+Cwnbias nbias vss 10f
+Cwpbias pbias vss 10f
+Cwdrivep tbus_drive_p vss 5f
+Cwdriven tbus_drive_n vss 5f
 
 * chopper phase lines
 * The clock block sits beside the first stage, so each line is a short run of about 30 um.

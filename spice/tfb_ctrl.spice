@@ -1,6 +1,6 @@
 * tfb_ctrl mode control
 
-.subckt tfb_ctrl vdd vddo vss pd iqmon vgmon pdi pdbi hdrg vddh gp gn ren renb iqrep atest tbus_p tbus_n
+.subckt tfb_ctrl vdd vddo vss pd iqmon vgmon pdi pdbi hdrg vddh gp gn ren renb iqrep atest tbus_p tbus_n vgmon_buf vgmon_bar tbus_drive_p tbus_drive_n
 
 * power-down buffer
 XPDN1 pdbi pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static logic
@@ -38,16 +38,14 @@ XVGP1 vgmon_bar vgmon vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=
 XVGN2 vgmon_buf vgmon_bar vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static logic
 XVGP2 vgmon_buf vgmon_bar vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long for leakage
 
-* gate monitor series resistors
-XRGP gp gp_series vss sky130_fd_pr__res_high_po W=0.35 L=19.13 $ 20 kOhm, narrowest for least capacitance on gp
-XRGN gn gn_series vss sky130_fd_pr__res_high_po W=0.35 L=19.13 $ 20 kOhm, narrowest for least capacitance on gn
-
 * gate monitor switches
-* The pfets use L=1 because in power-down gp sits at vddo with zero gate drive, and a short
-* low-threshold pfet would leak about 1 uA into the bus at ff, 125 C.
-XVGSNP gp_series vgmon_buf tbus_p vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries the low end, 5 kOhm at 0.6 V worst case
-XVGSPP gp_series vgmon_bar tbus_p vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ carries the high end, 21 kOhm at 0.97 V in ss at -40 C, under 0.1 uA off in ff at 125 C
-XVGSNN gn_series vgmon_buf tbus_n vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the gp path to match its error
-XVGSPN gn_series vgmon_bar tbus_n vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the gp path to match its error
+* The switches sit inside the loops of tfb_busbuf, which sense the bus beyond them, so their
+* resistance leaves no error. The pfets use L=1 because in power-down the buffer output can
+* sit near vdd with zero gate drive, and a short low-threshold pfet would leak about 1 uA
+* into the bus at ff, 125 C.
+XVGSNP tbus_drive_p vgmon_buf tbus_p vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries the low end, 5 kOhm at 0.6 V worst case
+XVGSPP tbus_drive_p vgmon_bar tbus_p vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ carries the high end, 21 kOhm at 0.97 V in ss at -40 C, under 0.1 uA off in ff at 125 C
+XVGSNN tbus_drive_n vgmon_buf tbus_n vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the gp path
+XVGSPN tbus_drive_n vgmon_bar tbus_n vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the gp path
 
 .ends tfb_ctrl
