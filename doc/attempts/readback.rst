@@ -16,3 +16,10 @@ Attempt 2: 5 kOhm series resistors
 ``XRGP`` and ``XRGN`` at L = 4.78 um. ``readback`` 3.8 to 5.5 mV and ``readback_vss`` 2.8 to 4.2 mV, same command. Still missed at ff_hot.
 
 Neither was kept. The series resistors keep the bus's 100 pF off ``gp`` while the loop runs in the gate-monitor mode, and no bench checks the loop's stability with a smaller resistor there. What remains after both is the floating pair's shift, which only a larger feed (against the DC gain at ff_hot, DR-20) or a buffer on each bus line removes. The four rows stay open.
+
+Attempt 3: a buffer on each bus line
+------------------------------------
+
+``tfb_busbuf`` drives each bus line from a five-transistor OTA in unity gain, which runs only in the gate-monitor mode. The gp buffer has a low-threshold NMOS pair and the gn buffer a low-threshold PMOS pair, and each mirror is sized so that its diode sits near the gate that it follows, because the OTA's gain is only about 30. Each OTA senses the bus beyond the transmission gate, so the gate is inside its loop, and each input reaches ``gp`` or ``gn`` through a minimum sampling switch, so the loop's nodes see about 1 fF each in normal mode. The 20 kOhm resistors are gone. The gn buffer runs at 6 uA against 10 uA, so its lower transconductance turns the smaller ``gn`` load current into an error near the gp buffer's, and the two cancel in the difference.
+
+``readback`` reads 0.28 to 0.92 mV and ``readback_vss`` 0.21 to 0.88 mV at the five corners (``signoff sim signoff/troughfree.toml testmodes --corner tt,ss_cold,ss_hot,ff_hot,ss_cold_low --samples 0``, commit ea6af2c), and the register-driven rows read 0.49 and 0.60 mV at ff_hot. Five mismatch samples at tt put the sigma of the read-back error at about 2.9 mV (signed errors +2.91, -1.90, -0.23, -4.88 and -2.37 mV, ``--corner tt --samples 5``). That is an estimate from five samples, and the rows hold the nominal run only. The four rows are met and leave ``signoff/pending``.
