@@ -60,10 +60,10 @@ XPT1 t1 pbias vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=96 nf=8 ad=13.92 as=15.66 pd
 XPT2 t2 pbias vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=96 nf=8 ad=13.92 as=15.66 pd=99.48 ps=114.9 $ twin of PT1
 
 * feed chopper
-XCHTA1 t1 mab gp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about 1.5 kOhm, because PT has only 0.17 V at fs, 1.62 V, 125 C and its conductance there sets the DC gain; each change drops its gate charge on gp and dp
-XCHTA2 t2 mab dp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same as CHTA1
-XCHTB1 t1 mbb dp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same as state A
-XCHTB2 t2 mbb gp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same as state A
+XCHTA1 t1 mab gp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ least gate charge, because each change drops it on gp and dp; about 2 kOhm, 19 mV of PT's 0.17 V at fs, 1.62 V, 125 C
+XCHTA2 t2 mab dp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as CHTA1
+XCHTB1 t1 mbb dp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as state A
+XCHTB2 t2 mbb gp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as state A
 
 * floating pair replica
 XMPFR dn pstack dp dp sky130_fd_pr__pfet_01v8_lvt L=1 W=40 nf=4 ad=11.6 as=11.6 pd=44.8 ps=44.8 $ MPF's size and source-tied well
