@@ -136,21 +136,24 @@ XIBBP ibb nbb vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.3 nf=1 ad=2.32 as=2.32 pd=
 * buffer the CHO, CHN and CHT phases
 XNMAN nma mal vss vss sky130_fd_pr__nfet_01v8 W=0.6 L=0.2 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ drives the ma driver and the nmab stage
 XNMAP nma mal vdd vdd sky130_fd_pr__pfet_01v8 W=1.8 L=0.3 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ as the nfet
-XNMABN nmab nma vss vss sky130_fd_pr__nfet_01v8 W=1.2 L=0.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ one short stage of skew, sized for the mab driver
-XNMABP nmab nma vdd vdd sky130_fd_pr__pfet_01v8 W=3.6 L=0.3 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78 $ as the nfet
+XNMABN nmab nma vss vss sky130_fd_pr__nfet_01v8 W=0.6 L=0.2 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ one short stage of skew, as nma because the mab driver is as small as ma's
+XNMABP nmab nma vdd vdd sky130_fd_pr__pfet_01v8 W=1.8 L=0.3 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ as the nfet
 XNMBN nmb mbl vss vss sky130_fd_pr__nfet_01v8 W=0.6 L=0.2 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ as nma
 XNMBP nmb mbl vdd vdd sky130_fd_pr__pfet_01v8 W=1.8 L=0.3 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ as nma
-XNMBBN nmbb nmb vss vss sky130_fd_pr__nfet_01v8 W=1.2 L=0.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ as nmab
-XNMBBP nmbb nmb vdd vdd sky130_fd_pr__pfet_01v8 W=3.6 L=0.3 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78 $ as nmab
+XNMBBN nmbb nmb vss vss sky130_fd_pr__nfet_01v8 W=0.6 L=0.2 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ as nmab
+XNMBBP nmbb nmb vdd vdd sky130_fd_pr__pfet_01v8 W=1.8 L=0.3 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ as nmab
 
 * drive the CHO, CHN and CHT gates
+* Keep the mab and mbb drivers no stronger than ma's. A sharper edge drops the switches' charge
+* on c1, c2 and gp within 0.1 ns, and XCX on gn and MPO's gate return it through vddo as a
+* spike of about 80 uA at ff and fs, 1.98 V, past the 250 uA band of the start-up bench.
 XMAN ma nma vss vss sky130_fd_pr__nfet_01v8 W=0.6 L=0.2 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ edge under 1 ns into 50 fF at ss_cold
 XMAP ma nma vdd vdd sky130_fd_pr__pfet_01v8 W=2.4 L=0.3 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ edge under 1 ns into 50 fF at ss_cold
-XMABN mab nmab vss vss sky130_fd_pr__nfet_01v8 W=5 L=0.2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sized for the 0.6 pF of the first chopped stage, so its edge has room into the lighter CHO and CHT gates at ss_cold
-XMABP mab nmab vdd vdd sky130_fd_pr__pfet_01v8 W=30 L=0.3 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ as the nfet
+XMABN mab nmab vss vss sky130_fd_pr__nfet_01v8 W=0.6 L=0.2 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ as ma, the CHO and CHT gates and their line are about 25 fF
+XMABP mab nmab vdd vdd sky130_fd_pr__pfet_01v8 W=2.4 L=0.3 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ as ma
 XMBN mb nmb vss vss sky130_fd_pr__nfet_01v8 W=0.6 L=0.2 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ as ma
 XMBP mb nmb vdd vdd sky130_fd_pr__pfet_01v8 W=2.4 L=0.3 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ as ma
-XMBBN mbb nmbb vss vss sky130_fd_pr__nfet_01v8 W=5 L=0.2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as mab
-XMBBP mbb nmbb vdd vdd sky130_fd_pr__pfet_01v8 W=30 L=0.3 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ as mab
+XMBBN mbb nmbb vss vss sky130_fd_pr__nfet_01v8 W=0.6 L=0.2 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ as mab
+XMBBP mbb nmbb vdd vdd sky130_fd_pr__pfet_01v8 W=2.4 L=0.3 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ as mab
 
 .ends tfb_chopclk
