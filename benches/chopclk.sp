@@ -17,16 +17,17 @@ Rck cksrc chclk 1k
 Xchop vdd 0 chclk pdi ia iab ib ibb ma mab mb mbb tfb_chopclk
 
 * load the outputs with the chopper switch gates
-* The values are the gate capacitance of tfb_input's switches in their on state, with the
-* mirror headers on mab and mbb.
-Cia ia 0 25f
-Ciab iab 0 300f
-Cib ib 0 25f
-Cibb ibb 0 300f
+* The values are about the gate capacitance of tfb_input's switches in their on state, with
+* 5 fF of wire: two CHI nfets of 12/0.15 um on ia, two CHI pfets of 12/0.35 um on iab, two CHN
+* nfets of 2/0.15 um on ma, and two CHO pfets of 4/0.35 um with two CHT pfets of 1/0.15 um on mab.
+Cia ia 0 45f
+Ciab iab 0 90f
+Cib ib 0 45f
+Cibb ibb 0 90f
 Cma ma 0 10f
 Cmb mb 0 10f
-Cmab mab 0 350f
-Cmbb mbb 0 350f
+Cmab mab 0 25f
+Cmbb mbb 0 25f
 
 .csparam vhalf={vdd/2}
 .csparam vlow={0.1*vdd}
