@@ -3,11 +3,11 @@
 .subckt tfb_comp vss gp gn out vddh
 
 * gp branch
-XCP out cpz sky130_fd_pr__cap_mim_m3_1 W=37 L=37 $ 2.75 pF, gp share of Cc, equal to XCX
-XRP cpz gp vss sky130_fd_pr__res_high_po W=1.41 L=14.4 $ about 3.6 kOhm, keeps the loop gain above the zero under 0 dB when cold with the passives high
+XCP out cpz sky130_fd_pr__cap_mim_m3_1 W=37 L=37 $ 2.75 pF, half of Cc, 57 deg or more at the cold low-supply crossings with extracted core
+XRP cpz gp vss sky130_fd_pr__res_high_po W=1.41 L=24 $ about 6 kOhm, left-half-plane zero near the unity-gain frequency
 
 * gn branch
-XCN out cnz sky130_fd_pr__cap_mim_m3_1 W=40 L=40 $ 3.2 pF, lowers the crossover below the second stage's poles at ss_cold_low
+XCN out cnz sky130_fd_pr__cap_mim_m3_1 W=37 L=37 $ other half of Cc
 XRN cnz gn vss sky130_fd_pr__res_high_po W=1.41 L=18 $ about 4.5 kOhm, zero pulled up to take back the margin that XCX costs at gn
 
 * gate coupling

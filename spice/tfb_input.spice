@@ -60,7 +60,7 @@ XPT1 t1 pbias vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=96 nf=8 ad=13.92 as=15.66 pd
 XPT2 t2 pbias vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=96 nf=8 ad=13.92 as=15.66 pd=99.48 ps=114.9 $ twin of PT1
 
 * feed chopper
-XCHTA1 t1 mab gp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ least gate charge, because each change drops it on gp and dp; about 2 kOhm, 19 mV of PT's 0.17 V at fs, 1.62 V, 125 C
+XCHTA1 t1 mab gp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ least gate charge, because each change drops it on gp and dp; about 2 kOhm, 8 mV of PT's 0.19 V at ff_hot and 19 mV of its 0.17 V at fs, 1.62 V, 125 C
 XCHTA2 t2 mab dp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as CHTA1
 XCHTB1 t1 mbb dp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as state A
 XCHTB2 t2 mbb gp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as state A
@@ -70,8 +70,8 @@ XMPFR dn pstack dp dp sky130_fd_pr__pfet_01v8_lvt L=1 W=40 nf=4 ad=11.6 as=11.6 
 XMNFR dp nstack dn vss sky130_fd_pr__nfet_01v8_lvt L=1 W=40 nf=4 ad=11.6 as=11.6 pd=44.8 ps=44.8 $ MNF's size
 
 * PMOS cascode bias
-* PB and PC run at one density, so PO keeps the drop across RPB, 0.36 V.
-XRPB vdd pbs vss sky130_fd_pr__res_high_po W=0.35 L=86 $ 90 kOhm, 0.36 V at 4 uA, so PO keeps 0.29 V hot with the resistors low
+* PB and PC run at one density, so PO keeps the drop across RPB, 0.3 V.
+XRPB vdd pbs vss sky130_fd_pr__res_high_po W=0.35 L=72 $ 75 kOhm, 0.3 V at 4 uA
 XPB pcas pcas pbs vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ a fifth of PC at a fifth of its current
 XPBS pcas nbias vss vss sky130_fd_pr__nfet_01v8 L=4 W=40 nf=4 ad=5.8 as=8.7 pd=42.9 ps=64.35 $ 4 nbias units
 
