@@ -10,7 +10,7 @@ The model row limits what the compensation may change at tt. The transistors' 50
 Attempt 1: shorter gp nulling resistor and larger gn capacitor
 --------------------------------------------------------------
 
-``XRP`` at L = 14.4 um (about 3.6 kOhm) and ``XCN`` at 40 by 40 um (3.2 pF), with ``XCP`` and ``XCX`` unchanged. The margin was 60.0 degrees or more at all 66 crossings and the locked corners, and THD at the locked corners moved by at most 0.4 dB. The model row read 18.1 % at tt, 26.5 % at ss_cold and 24.7 % at ff_hot (``signoff sim signoff/troughfree.toml model --corner tt,ss_cold,ff_hot --samples 0``), with the transistors at 76.9, 79.7 and 59.7 ns and the model at 63.0, 58.6 and 74.5 ns. Not kept, because the locked model row fails.
+``XRP`` at L = 14.4 um (about 3.6 kOhm) and ``XCN`` at 40 by 40 um (3.2 pF), with ``XCP`` and ``XCX`` unchanged. The margin was 60.0 degrees or more at all 66 crossings and the locked corners, and THD at the locked corners moved by at most 0.4 dB. The model row read 18.1 % at tt, 26.5 % at ss_cold and 24.7 % at ff_hot (``signoff sim signoff/troughfree.toml model --corner tt,ss_cold,ff_hot --samples 0``, on a design that also had CHT at 3 um and ``XRPB`` at 90 kOhm), with the transistors at 76.9, 79.7 and 59.7 ns and the model at 63.0, 58.6 and 74.5 ns. Not kept, because the locked model row fails.
 
 Attempt 2: a MOS nulling resistor
 ---------------------------------
@@ -20,7 +20,7 @@ A triode PMOS with its gate on ``vddh`` in place of ``XRP``. Its resistance foll
 Attempt 3: smaller steps of the same two values
 -----------------------------------------------
 
-Each run is ``model`` at tt, ss_cold and ff_hot and ``loop`` at all crossings on a copy with only ``spice/tfb_comp.spice`` changed.
+Each run is ``model`` at tt, ss_cold and ff_hot and ``loop`` at all crossings on a copy with only ``spice/tfb_comp.spice`` changed, from a design with CHT at 1 um and ``XRPB`` at 90 kOhm.
 
 .. list-table::
    :header-rows: 1
