@@ -183,7 +183,7 @@ Crossings
      - fs, 1.62 V, 125 C, passives high
      - at most 5
 
-The phase margin misses the 50 degree row at six crossings, all cold or at room temperature with the passives high and a fast PMOS (fs and ff at -40 C at both supplies, tt at 1.98 V and -40 C, and fs at 1.98 V and 27 C, 40.9 to 49.7 degrees). The locked corners read 56.7 degrees at worst, and the first chopped stage read 57.6 degrees at its worst crossing, so the high-gain stage lost its margin where the capacitors and resistors are at their high bound. The DC gain misses its 70 dB at fs, 1.62 V, 125 C with either passive bound (67.7 and 68.7 dB). Neither case has been analysed or mended, and both stand in ``signoff/pending``. Start-up after a 1 us ramp takes 1.58 us at worst with ``chclk`` held (fs, 1.98 V, -40 C, passives high), but with ``chclk`` running it misses the 20 us row at eight crossings at 1.98 V (25.6 to 90.6 us, worst at ff, -40 C, passives low), where the run leaves the 5 mV or the 100 to 250 uA band long after the output has come up. Which band it leaves was not read, and this case stands in ``signoff/pending`` too. Power-down at 125 C draws 462.4 nA at worst (fs, 1.98 V, passives high), under the plan's 1 uA at that crossing (DR-18), and the header drops 6.15 mV at 4.4 mA at worst (sf, 1.62 V, -40 C). The run took about 56 minutes on 8 cores, most of it in the ``follow`` and ``startup`` benches with ``chclk`` running.
+The phase margin misses the 50 degree row at six crossings, all cold or at room temperature with the passives high and a fast PMOS (fs and ff at -40 C at both supplies, tt at 1.98 V and -40 C, and fs at 1.98 V and 27 C, 40.9 to 49.7 degrees). The gp nulling resistor at its high bound puts the zero below the crossover where the weak-inversion pair's gm is highest. A shorter resistor mends it, but every such step moved the model row past 15 % at tt, because the model's agreement rests on the compensation (see *Model against the transistors* and *Phase margin at the crossings* under ``doc/attempts``), so the case stays in ``signoff/pending``. The DC gain misses its 70 dB at fs, 1.62 V, 125 C with either passive bound (67.9 and 68.9 dB in ``signoff sim benches/crossings.toml loop`` on commit 440a5bb). PT has only 0.17 V there, and its weak-inversion conductance (1.63 uS against 0.066 uS at fs, 1.98 V, -40 C) sets about 80 % of the conductance at gn, so an ideal feed in its place read 85.2 dB. CHT at 3 um in place of 1 um returns 12 mV of PT's headroom and gave 70.7 dB, but its gate charge raised the nominal chopped mean at ff_hot from 27 to 72 uV (``signoff sim signoff/troughfree.toml offset --corner tt,ff_hot --samples 0``), so CHT stays at 1 um and the case stays in ``signoff/pending``. Start-up after a 1 us ramp takes 1.58 us at worst with ``chclk`` held (fs, 1.98 V, -40 C, passives high). With ``chclk`` running it missed the 20 us row at eight crossings at 1.98 V, see *Chopped start-up at 1.98 V*. Power-down at 125 C draws 462.4 nA at worst (fs, 1.98 V, passives high), under the plan's 1 uA at that crossing (DR-18), and the header drops 6.15 mV at 4.4 mA at worst (sf, 1.62 V, -40 C). The run took about 56 minutes on 8 cores, most of it in the ``follow`` and ``startup`` benches with ``chclk`` running.
 
 The IQ spread below was run on the unchopped design and has not been repeated. ``make iq-spread`` runs the IQ row with 300 mismatch samples at its two extreme points, on the extracted core:
 
@@ -217,6 +217,8 @@ The two-pole model does not describe the doublet that the nulling resistors leav
 On the first chopped stage the model settled in 64.8 ns at ss_cold against 133.0 ns for the transistors. Two causes were found, both on that stage's netlists. The ``model_step`` deck stepped the input at 2 us, when the output at ss_cold had come up only about 0.3 us before, so the transistors' step began from a moving state (an offset of -69.4 mV read before the step, against -0.008 mV settled). And the model's gain-bandwidth, taken from the unity-gain frequency and the -135 degree point as for a two-pole loop, is up to 1.9 times the integrator's own gain-bandwidth read a decade below the crossing (9.9 against 18.6 MHz at ss_cold), because the loop has a doublet and a pole pair above the crossing. With the step at 4 us and a model carrying the integrator's gain-bandwidth, the doublet and the pole pair fitted to the closed loop, the old stage read 5.1 % at ss_cold.
 
 On the high-gain stage the deck now steps at 4 us. The model with the fitted doublet and pole pair read 6.9 % at tt, 38.1 % at ss_cold and 7.2 % at ff_hot (``signoff sim signoff/troughfree.toml model --corner tt,ss_cold,ff_hot --samples 0``, on a copy with that model), so it was not kept. At ff_hot the transistors' step changes shape with its size (scaled to 50 mV, a trough of -1.97 mV for a 5 mV step and an overshoot of +1.08 mV for a 100 mV step), which a model of the small-signal loop cannot follow. The two-pole model with the settled step reads 3.5 % at tt, 6.6 % at ss_cold and 12.2 % at ff_hot (same command), and it is kept with the row ``model_settle_corners`` at 15 % at both corners. Its gain-bandwidth is still the two-pole one, so the agreement rests on the fit of the step, not on the loop's shape.
+
+The step at tt shows what the model leaves out. ``out`` is within 1 mV by about 40 ns, and then the floating pair's differential mode relaxes over about 100 ns (``gp`` moves by +8 mV and ``gn`` by -11 mV at 50 ns, and the vddo current by -17 uA), which moves ``out`` by -1.7 mV at 65 ns, so the transistors settle in 76.9 ns (a copy of the ``model_step`` deck with the gates and the vddo current saved, run on the compensation of attempt 1 in *Phase margin at the crossings*). The kept design's transistors settle in 77.6 ns at tt in the sign-off run of commit 5b7439b, and the two-pole model in 74.9 ns there only because its own ringing ends near the same time. A compensation with more phase margin makes the model settle sooner while the transistors stay near 77 ns, so the model row at tt failed with every compensation that mended the crossings' phase margin (18.1 to 22.4 %, *Phase margin at the crossings* under ``doc/attempts``). A second pole taken from the phase margin in place of the -135 degree point read 34.7 % at tt on the same records. A model with the floating pair's mode, its time constant taken from a block simulation, is the next step. It has not been built.
 
 Test register and its flow
 --------------------------
