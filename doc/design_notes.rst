@@ -377,7 +377,9 @@ The model bench at ss_cold and ff_hot now runs in CI (row ``model_settle_corners
 Entering the gate-monitor mode
 ------------------------------
 
-The model bench's ``model_modes`` deck switches from the IQ monitor to the gate monitor with the test bus discharged. 13 to 15 us after the change the buffer drew 3.97 mA at tt, and the bus read 0.84 and 0.87 V, where ``gp - gn`` reads 0.81 V in normal mode at tt (``testmodes`` bench). The bus lines' 100 pF charge through 20 kOhm from ``gp`` and ``gn``, and ``gp`` is fed by PT's 4.2 uA alone, so a discharged bus drags ``gp`` down for tens of microseconds while MPO and MNO both conduct. The first chopped stage drove ``gp`` from its mirror and drew 211.7 uA in the same deck. The ``testmodes`` bench reads the bus 35 us after the change and met its recovery rows, but the model takes its gate-monitor supply current and bus voltages from this deck, so those three parameters describe the transient, not the settled mode. A buffer on each bus line would remove both this and the read-back error. It was not built, and the datasheet tells you to precharge the bus or wait.
+The model bench's ``model_modes`` deck switches from the IQ monitor to the gate monitor with the test bus discharged. With the bus fed from ``gp`` and ``gn`` through 20 kOhm, 13 to 15 us after the change the buffer drew 3.97 mA at tt, because the bus lines' 100 pF dragged ``gp``, which PT feeds with 4.2 uA alone, down for tens of microseconds while MPO and MNO both conducted. The same 10 MOhm tester load drew about 0.18 uA from ``gp`` in the settled mode, which moved ``gp - gn`` itself and left the read-back rows at up to 7.5 mV (*Gate read-back with the high-gain stage* under ``doc/attempts``).
+
+``tfb_busbuf`` now drives each bus line from a five-transistor OTA in unity gain that runs only in this mode, and ``gp`` and ``gn`` see only a sampling switch and an OTA gate. In a copy of the test-mode deck with vgmon rising into a discharged bus, the peak supply current fell from 20.7 to 0.52 mA at ff_hot and from 5.26 to 0.28 mA at ss_cold, and ``gp`` is back within 1 mV after 0.47 us in place of 47.3 us (commit ea6af2c's netlists). The buffers add 16.7 uA at ff_hot in this mode and nothing in the others. The architecture's 20 kOhm isolation resistors are gone, because the OTAs already keep the bus off ``gp`` and ``gn`` and a resistor after an OTA would add its drop to the reading.
 
 Testbench failures
 ------------------
