@@ -321,6 +321,13 @@ Failures met while it was built:
 - pfet_01v8 at L = 0.2 um leaks about 1.2 nA per um at ff and 1.5 nA per um at fs with 1.98 V across it at 125 C, far more than the header's figure at 0.08 nA per um. Every PMOS of the block is at L = 0.3 um or more, and the block draws under 3 nA in power-down.
 - The first drivers were sized for the estimated gate loads (100 to 150 fF). The switches and the mirror headers load ``mab`` and ``mbb`` with about 0.6 pF and ``iab`` and ``ibb`` with about 0.3 pF, and in the buffer the overlap read 1.32 ns at ss_cold. The ``mab`` and ``mbb`` drivers and their pre-drivers were made about five times wider. The ``offset`` bench now reads the gap and the overlap at the switches themselves.
 
+Chopped start-up at 1.98 V
+--------------------------
+
+On the high-gain stage the start-up with ``chclk`` running missed the 20 us row at eight crossings at 1.98 V (25.6 to 90.6 us, ``make crossings`` on commit 5b7439b). The output was not at fault. After the ramp ``out`` stayed within 0.39 to 0.63 mV of the source, but at every phase change the vddo current spiked for about 0.1 ns, to 250.1 to 267.3 uA at seven crossings and down to 97.9 uA at sf, 1.98 V, -40 C, so the settle script found the last spike that its time step happened to catch outside the 100 to 250 uA band. The ``mab`` and ``mbb`` drivers of ``tfb_chopclk`` had been sized for the 0.6 pF of the first chopped stage's mirror headers, while CHO and CHT load them with about 25 fF, so their edges took about 0.1 ns with a fast PMOS at 1.98 V. CHO's charge then moved ``c1`` and ``c2`` by 0.1 V and ``gn`` by 1 mV within 50 ps, and ``XCX`` with MPO's gate drew about 80 uA through the header. The ``mab`` and ``mbb`` drivers and their pre-drivers now match the ``ma`` and ``mb`` ones. The eight crossings read 0.99 to 1.63 us (``signoff sim benches/crossings.toml startup --at chop=1 --at trise=1u`` at those crossings, commit 440a5bb), the CHI gap 2.6 to 3.6 ns and the overlap 0.33 to 0.74 ns at tt, ss_cold_low and ff_hot (``chopclk`` bench), and the nominal chopped mean moved by under 0.4 uV.
+
+The ``chopclk`` bench still loaded ``mab`` and ``mbb`` with the first chopped stage's 350 fF and the CHI lines with 300 fF, so with the smaller drivers it read a CHI window that the buffer does not have. Its loads are now the high-gain stage's switch gates with their wire.
+
 Noise and supply rejection limits
 ---------------------------------
 
