@@ -10,32 +10,36 @@ XSWN gn_sample en gn vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.121
 
 * gp buffer input pair
 * Each buffer senses the bus beyond the tfb_ctrl switch, so the switch is inside its loop.
-XMP1 pmirror gp_sample ptail vss sky130_fd_pr__nfet_01v8_lvt W=48 L=1 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ weak inversion, 107 uS at 5 uA at ff_hot, so the 0.18 uA bus load costs 1.6 mV
-XMP2 drive_p tbus_p ptail vss sky130_fd_pr__nfet_01v8_lvt W=48 L=1 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ twin of XMP1
+XMP1 pmirror gp_sample ptail vss sky130_fd_pr__nfet_01v8_lvt W=192 L=4 nf=16 ad=27.84 as=31.32 pd=196.64 ps=221.22 $ weak inversion at 5 uA, 768 um2 for matching, L=4 for gain
+XMP2 drive_p tbus_p ptail vss sky130_fd_pr__nfet_01v8_lvt W=192 L=4 nf=16 ad=27.84 as=31.32 pd=196.64 ps=221.22 $ twin of XMP1
 
 * gp buffer mirror
-* The loop gain is only about 30, so each mirror is sized for its diode to sit where its
-* input does at every corner, which keeps the pair and the mirror balanced and the
-* systematic offset near zero.
-XMP3 pmirror pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt W=96 L=2 nf=6 ad=13.92 as=18.56 pd=97.74 ps=130.3 $ lvt at 0.11 uA/sq sits within 1 mV of gp at ff_hot, where only 0.23 V is left, and 20 mV below it at ss_cold; L=2 for matching
-XMP4 drive_p pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt W=96 L=2 nf=6 ad=13.92 as=18.56 pd=97.74 ps=130.3 $ twin of XMP3
+* The output side of the mirror follows gp, so at fs and ff, 1.98 V, 125 C it has only
+* 0.18 V. Keep the diode near vdd - gp, so that both sides see about the same VSD and the
+* low gain of the squeezed mirror leaves little offset.
+XMP3 pmirror pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt W=192 L=4 nf=16 ad=27.84 as=31.32 pd=196.64 ps=221.22 $ lvt at 0.1 uA/sq, diode 14 mV below to 72 mV above gp over the crossings; L=4 for matching
+XMP4 drive_p pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt W=192 L=4 nf=16 ad=27.84 as=31.32 pd=196.64 ps=221.22 $ twin of XMP3
 
 * gp buffer tail
 XMPT ptail_source nbias vss vss sky130_fd_pr__nfet_01v8 W=100 L=4 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 $ 10 nbias units, 10 uA slews the 100 pF bus at 0.1 V/us
-XMPTSW ptail en ptail_source vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ opens the tail outside the gate-monitor mode, keeps 0.37 V for the tail at ss_cold
+XMPTSW ptail en ptail_source vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ opens the tail outside the gate-monitor mode, keeps 0.34 V for the tail at sf, 1.62 V, -40 C
 
 * gn buffer input pair
-XMN1 nmirror gn_sample ntail ntail sky130_fd_pr__pfet_01v8_lvt W=96 L=1 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9 $ weak inversion, lvt and its own well for the tail's headroom at ss_cold; W=96 for matching
-XMN2 drive_n tbus_n ntail ntail sky130_fd_pr__pfet_01v8_lvt W=96 L=1 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9 $ twin of XMN1
+* In a follower the output-side device of the pair has only its own VSG across it, which
+* falls to 0.09 V at fs, 125 C with the well on the source. Tie the well to vdd instead.
+* The body effect is largest where the tail has most headroom, so the pair keeps 0.30 V or
+* more at every crossing and the tail still keeps 0.31 V at ss, 1.62 V, -40 C.
+XMN1 nmirror gn_sample ntail vdd sky130_fd_pr__pfet_01v8_lvt W=192 L=4 nf=16 ad=27.84 as=31.32 pd=196.64 ps=221.22 $ weak inversion, 768 um2 because this pair sets most of the gn buffer's spread
+XMN2 drive_n tbus_n ntail vdd sky130_fd_pr__pfet_01v8_lvt W=192 L=4 nf=16 ad=27.84 as=31.32 pd=196.64 ps=221.22 $ twin of XMN1
 
 * gn buffer mirror
-XMN3 nmirror nmirror vss vss sky130_fd_pr__nfet_01v8 W=48 L=2 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ regular nfet at 0.12 uA/sq sits 17 mV below gn at ff_hot and 28 mV above it at ss_cold; L=2 for matching
-XMN4 drive_n nmirror vss vss sky130_fd_pr__nfet_01v8 W=48 L=2 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ twin of XMN3
+XMN3 nmirror nmirror vss vss sky130_fd_pr__nfet_01v8 W=96 L=8 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9 $ regular nfet at 0.25 uA/sq, diode 19 mV below to 57 mV above gn over the crossings; L=8 for gain and matching
+XMN4 drive_n nmirror vss vss sky130_fd_pr__nfet_01v8 W=96 L=8 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9 $ twin of XMN3
 
 * gn buffer tail
 * The gn buffer runs at 6 uA against 10 uA, so its lower gm turns the smaller gn load
 * current into an error close to the gp buffer's, and the two cancel in tbus_p - tbus_n.
 XMNT ntail_source pbias vdd vdd sky130_fd_pr__pfet_01v8 W=60 L=2 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ 6 pbias units, 6 uA
-XMNTSW ntail enb ntail_source vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ opens the tail outside the gate-monitor mode, keeps 0.39 V for the tail at ss_cold
+XMNTSW ntail enb ntail_source vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ opens the tail outside the gate-monitor mode
 
 .ends tfb_busbuf
