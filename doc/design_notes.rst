@@ -388,6 +388,8 @@ The model bench's ``model_modes`` deck switches from the IQ monitor to the gate 
 
 ``tfb_busbuf`` now drives each bus line from a five-transistor OTA in unity gain that runs only in this mode, and ``gp`` and ``gn`` see only a sampling switch and an OTA gate. In a copy of the test-mode deck with vgmon rising into a discharged bus, the peak supply current fell from 20.7 to 0.52 mA at ff_hot and from 5.26 to 0.28 mA at ss_cold, and ``gp`` is back within 1 mV after 0.47 us in place of 47.3 us (commit ea6af2c's netlists). The buffers add 16.7 uA at ff_hot in this mode and nothing in the others. The architecture's 20 kOhm isolation resistors are gone, because the OTAs already keep the bus off ``gp`` and ``gn`` and a resistor after an OTA would add its drop to the reading.
 
+The first buffers met the read-back rows at the locked corners but read 5.93 mV at fs, 1.98 V, 125 C and 5.34 mV at fs, 1.62 V, 125 C (``signoff sim benches/crossings.toml testmodes``). In a unity-gain follower the input device on the output side has only its own gate-source voltage minus the mirror's across it, and the gn buffer's PMOS pair kept 0.09 to 0.12 V there and ran in triode. Its well now goes to vdd, so body effect lifts its VSG and it keeps 0.30 V or more at every crossing, at the cost of tail headroom at ss, 1.62 V, -40 C (0.31 V in place of 0.43 V). Both buffers' pairs and mirrors are at L = 4 um or more, for loop gain and matching. The read-back reads 0.10 to 0.72 mV at the six worst crossings and the locked corners, and 0.04 to 1.96 mV over 30 samples at tt with a sigma of 0.67 mV, against 1.56 mV for the first buffers (runs on commit c4096ec's netlists). The read-back rows now carry 30 samples. The gp buffer's loop gain is only 29 to 56 at fs and ff, 1.98 V, 125 C, where its mirror's output side has 0.18 V, which is enough at the gate voltage that ``gp`` really has there. A cascoded mirror would widen that range.
+
 Testbench failures
 ------------------
 

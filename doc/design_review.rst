@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was broken by reviewers who saw only the requirements and the plan, and the plan was corrected before the circuits were drawn. No limit was eased. A second reading of the plan against the specification added the cases SR-1 to SR-5, and a review of the changes after the first cut (the header, the replica and the register and layout rules) added DR-9 to DR-13. A review of the chopped first stage added DR-14 to DR-18, and a review of the high-gain stage that replaced it added DR-19 to DR-23. The devices that DR-14, DR-15 and DR-18 name (the feed sinks, CHD, CHM, CHS and the mirror headers) left with that stage, and their rows moved to their successors. Each finding below has its failing case, how bad it is, what was done, and the test or run that covers it.
+The plan was broken by reviewers who saw only the requirements and the plan, and the plan was corrected before the circuits were drawn. No limit was eased. A second reading of the plan against the specification added the cases SR-1 to SR-5, and a review of the changes after the first cut (the header, the replica and the register and layout rules) added DR-9 to DR-13. A review of the chopped first stage added DR-14 to DR-18, a review of the high-gain stage that replaced it added DR-19 to DR-23, and a review of the test-bus buffers that replaced the 20 kOhm bus resistors added DR-24 to DR-26. The devices that DR-14, DR-15 and DR-18 name (the feed sinks, CHD, CHM, CHS and the mirror headers) left with that stage, and their rows moved to their successors. Each finding below has its failing case, how bad it is, what was done, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -152,3 +152,18 @@ The plan was broken by reviewers who saw only the requirements and the plan, and
      - high
      - A 2 pF MIM capacitor (``XCG``) from gn to gp in ``tfb_comp`` carries the signal to gp above that pole.
      - ``pm`` and ``pm_state_b`` rows at every corner; the phase margin at the crossings in the design notes, which misses 50 degrees at six crossings with the passives high (open)
+   * - DR-24
+     - fs, 125 C at 1.98 and 1.62 V, gate-monitor mode. The gn buffer's mirror diode sat at gn's level, so its PMOS pair had only its own VSG minus that, 0.09 to 0.12 V, and ran in triode. The read-back read 5.93 and 5.34 mV against 5 mV, while the locked corners passed.
+     - high
+     - The gn buffer's pair ties its well to vdd, so body effect lifts its VSG, and keeps 0.30 V or more at every crossing. Both pairs and mirrors are at L = 4 um or more, which raises the buffers' loop gain. The read-back at fs, 1.98 V, 125 C is 0.72 mV.
+     - ``readback`` and ``readback_vss`` rows at every corner; the ``testmodes`` bench at the fs, sf, ff and ss crossings in the design notes
+   * - DR-25
+     - tt, 24 mismatch draws of the first buffers. The read-back sigma was 1.56 mV (4.7 mV at 3 sigma) against 5 mV, and the rows held the nominal run only.
+     - medium
+     - The buffers' gate area went from about 860 to 6,100 um2. The read-back rows carry 30 samples at every corner, which the ``testmodes`` bench already runs for its atest rows.
+     - ``readback`` and ``readback_vss`` rows with 30 samples at every corner
+   * - DR-26
+     - The plan connects gp and gn to the bus through 20 kOhm, and the pin tables say so, while the buffers drive the bus actively and draw about 16 uA in the gate-monitor mode.
+     - low
+     - The pin tables of the README and the datasheet, and the design notes, describe the buffers. The gate-monitor supply current is in the datasheet and in the model's parameters.
+     - ``model`` bench, whose ``model_modes`` deck reads the gate-monitor supply current and bus voltages
