@@ -5,8 +5,11 @@
 * gate sampling switches
 * The buffer inputs reach gp and gn only through these, so in normal mode the loop's
 * high-impedance nodes see one small junction each in place of the input pairs.
-XSWP gp_sample enb gp vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ smallest lvt pfet, about 1 fF on gp when open, carries gate charge only
-XSWN gn_sample en gn vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ smallest lvt nfet, about 1 fF on gn when open, carries gate charge only
+* The switches are long, because at L=0.15 and 0.35 um they leaked into gp and gn at ff, 125 C,
+* which no chopper removes, and moved the chopped mean by about 50 uV. Standard-threshold
+* switches do not turn on at ss, 1.62 V, -40 C with gp or gn near 0.8 V.
+XSWP gp_sample enb gp vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 1 fF on gp when open, L=1 for leakage
+XSWN gn_sample en gn vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 1 fF on gn when open, L=1 for leakage
 
 * gp buffer input pair
 * Each buffer senses the bus beyond the tfb_ctrl switch, so the switch is inside its loop.
