@@ -390,6 +390,8 @@ The model bench's ``model_modes`` deck switches from the IQ monitor to the gate 
 
 The first buffers met the read-back rows at the locked corners but read 5.93 mV at fs, 1.98 V, 125 C and 5.34 mV at fs, 1.62 V, 125 C (``signoff sim benches/crossings.toml testmodes``). In a unity-gain follower the input device on the output side has only its own gate-source voltage minus the mirror's across it, and the gn buffer's PMOS pair kept 0.09 to 0.12 V there and ran in triode. Its well now goes to vdd, so body effect lifts its VSG and it keeps 0.30 V or more at every crossing, at the cost of tail headroom at ss, 1.62 V, -40 C (0.31 V in place of 0.43 V). Both buffers' pairs and mirrors are at L = 4 um or more, for loop gain and matching. The read-back reads 0.10 to 0.72 mV at the six worst crossings and the locked corners, and 0.04 to 1.96 mV over 30 samples at tt with a sigma of 0.67 mV, against 1.56 mV for the first buffers (runs on commit c4096ec's netlists). The read-back rows now carry 30 samples. The gp buffer's loop gain is only 29 to 56 at fs and ff, 1.98 V, 125 C, where its mirror's output side has 0.18 V, which is enough at the gate voltage that ``gp`` really has there. A cascoded mirror would widen that range.
 
+The first sign-off run with the buffers (fresh clone of commit bebe70b) missed ``chop_mean_0v8`` at ff_hot with 135.9 uV, and ``chop_offset`` had 12 of 150 samples outside, up to 230.9 uV. The nominal chopped mean at 1.0 V and ff_hot read 25.8 uV without the buffers, 44.9 uV with the first buffers and 75.4 uV with the larger ones (``signoff sim signoff/troughfree.toml offset --corner ff_hot --samples 0`` on copies). The minimum low-threshold sampling switches leaked into ``gp`` and ``gn`` at ff, 125 C, and a current there is not chopped. Standard-threshold switches brought the mean back to 25.8 uV but did not turn on at ss, 1.62 V, -40 C (read-back 7.6 mV with the load to vss), so the switches stay low-threshold at L = 1 um, which reads 25.9 uV at ff_hot and 0.10 and 0.35 mV of read-back at ss, 1.62 V, -40 C with the passives high.
+
 Testbench failures
 ------------------
 
