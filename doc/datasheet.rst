@@ -5,7 +5,7 @@ troughfree-buffer is a unity-gain class-AB buffer on SKY130 for the ADC inputs a
 
 The buffer is a two-stage Miller amplifier. A low-threshold NMOS pair delivers its signal through cascodes into the output NMOS gate ``gn``, and a floating PMOS and a floating NMOS between ``gn`` and the output PMOS gate ``gp`` carry it to ``gp`` and hold the two gates apart. A serial test register selects power-down and two test modes, which let a production tester read the output-stage bias.
 
-Every figure in this datasheet comes from the run of ``signoff run signoff/troughfree.toml`` that ``.ci/run`` made on a fresh clone of commit 5b7439b on 2026-12-25, unless a row names another run. In that run the output stage (``tfb_core``) is simulated from its extracted layout and the other blocks from their schematics, with junction areas and estimated wire loads between blocks. Every row of the specification was met in that run with ``chclk`` held low. Some of the project's own rows are open, listed under Limitations, so the buffer is not signed off.
+Every figure in this datasheet comes from the run of ``signoff run signoff/troughfree.toml`` that ``.ci/run`` made on a fresh clone of commit fc20ca3 on 2026-12-26, unless a row names another run. In that run the output stage (``tfb_core``) is simulated from its extracted layout and the other blocks from their schematics, with junction areas and estimated wire loads between blocks. Every row of the specification was met in that run with ``chclk`` held low. Some of the project's own rows are open, listed under Limitations, so the buffer is not signed off.
 
 Pins
 ----
@@ -43,7 +43,7 @@ Pins
      - turns on the IQ replica and connects IQ/20 to ``atest``
    * - vgmon
      - input
-     - connects ``gp`` and ``gn`` to ``tbus_p`` and ``tbus_n`` through 20 kOhm each
+     - drives ``tbus_p`` and ``tbus_n`` with the voltages of ``gp`` and ``gn`` through a buffer each
    * - atest
      - analog
      - replica current IQ/20, sunk from the tester, whatever the load on ``out``
@@ -61,14 +61,14 @@ Normal operation
 
 In normal mode the buffer draws 237.0 uA at tt from vdd and vddo together, of which about 130 uA is the output stage's quiescent current. The output sources at least 12.06 mA and sinks at least 12.87 mA with ``out`` 0.3 V from the rail (ss_hot, the weakest corner), so a step of load current or a switched-capacitor ADC input does not pull it out of its class-AB region. After a 50 mV input step the output settles to within 1 mV in 78 ns at tt.
 
-The buffer needs no start-up signal. The bias reaches its operating point on any supply ramp from 0 V with a rise time of 1 us to 1 ms, and the output follows ``in`` within 1.00 us after the end of the ramp at worst (ss_cold, 1 us ramp), with ``chclk`` held.
+The buffer needs no start-up signal. The bias reaches its operating point on any supply ramp from 0 V with a rise time of 1 us to 1 ms, and the output follows ``in`` within 1.14 us after the end of the ramp at worst (ss_cold, 1 us ramp), with ``chclk`` held.
 
 Chopped operation
 -----------------
 
-The first stage is chopped when ``chclk`` runs. Drive it at 2 MHz with logic levels on vdd. The buffer divides it by two, so the chop frequency is 1 MHz and the chop duty is 50 % whatever the duty of ``chclk`` (49.96 to 50.00 % with a 30/70 clock, ``chopclk`` bench). Each rising edge of ``chclk`` toggles the chop state between A and B. A held ``chclk``, high or low, stops the chopping and keeps the state that the last edge left, and a ``pd`` pulse resets it to state A. The clock block draws 4.44 uA at most from vdd at 2 MHz, and nothing more while ``pd`` is high, even with ``chclk`` running.
+The first stage is chopped when ``chclk`` runs. Drive it at 2 MHz with logic levels on vdd. The buffer divides it by two, so the chop frequency is 1 MHz and the chop duty is 50 % whatever the duty of ``chclk`` (49.96 to 50.00 % with a 30/70 clock, ``chopclk`` bench). Each rising edge of ``chclk`` toggles the chop state between A and B. A held ``chclk``, high or low, stops the chopping and keeps the state that the last edge left, and a ``pd`` pulse resets it to state A. The clock block draws 1.98 uA at most from vdd at 2 MHz, and nothing more while ``pd`` is high, even with ``chclk`` running.
 
-The chopper moves the offset of the input pair, the PMOS mirrors, the NMOS mirror and the floating pair's feed to 1 MHz. The chop frequency lies below the loop's unity-gain frequency, so the loop follows the chopped offset and ``out`` carries a square wave of plus and minus the unchopped offset around its mean. Sample ``out`` over whole chop periods (an even number of ``chclk`` periods, synchronised to ``chclk``) or filter it below 1 MHz. The unchopped offset is large: over 30 mismatch samples at each corner the held offset reads -7.45 to 7.37 mV (sigma 2.7 mV), so with ``chclk`` held a part can sit several millivolts from its input, and the ripple on ``out`` reaches 19.6 mV peak to peak with ``chclk`` running. The mean over whole chop periods reads -78.8 to 137.1 uV over the same samples, within the 100 uV that the design aims at except two samples at ff_hot.
+The chopper moves the offset of the input pair, the PMOS mirrors, the NMOS mirror and the floating pair's feed to 1 MHz. The chop frequency lies below the loop's unity-gain frequency, so the loop follows the chopped offset and ``out`` carries a square wave of plus and minus the unchopped offset around its mean. Sample ``out`` over whole chop periods (an even number of ``chclk`` periods, synchronised to ``chclk``) or filter it below 1 MHz. The unchopped offset is large: over 30 mismatch samples at each corner the held offset reads -7.45 to 7.37 mV (sigma 2.7 mV), so with ``chclk`` held a part can sit several millivolts from its input, and the ripple on ``out`` reaches 19.4 mV peak to peak with ``chclk`` running. The mean over whole chop periods reads -80.1 to 136.9 uV over the same samples, within the 100 uV that the design aims at except two samples at ff_hot.
 
 To read each state's own offset, as a tester does, pulse ``pd`` with ``chclk`` low and read state A, then give exactly one rising edge of ``chclk`` and read state B.
 
@@ -82,15 +82,15 @@ To read each state's own offset, as a tester does, pulse ``pd`` with ``chclk`` l
      - Run
    * - Offset at 1.0 V, 30 samples, every corner
      - -7.45 to 7.37 mV
-     - -78.8 to 137.1 uV
+     - -80.1 to 136.9 uV
      - ``offset``
    * - Offset at 1.0 V, 30 samples, tt
      - -7.14 to 7.09 mV
-     - -52.4 to 58.2 uV
+     - -53.5 to 58.2 uV
      - ``offset``
    * - Offset at 1.0 V without mismatch
      - -0.011 to 0.011 mV
-     - -20.3 to 26.7 uV
+     - -20.6 to 25.9 uV
      - ``offset``
    * - Gain error from 0.8 to 1.25 V without mismatch, worst corner
      - -0.014 %
@@ -99,11 +99,11 @@ To read each state's own offset, as a tester does, pulse ``pd`` with ``chclk`` l
    * - Gain error from 0.8 to 1.25 V, 30 samples, tt
      - -0.0034 to -0.0029 %
      - -0.0099 to -0.0087 %
-     - ``offset_range``, outside CI
+     - ``offset_range``, outside CI, commit 5b7439b
 
-The gain error comes from the loop's finite DC gain (77.1 to 96.3 dB over the corners) and, chopped, from the charge of each phase change, which moves a little with the input level. The means at 0.8 and 1.25 V without mismatch are 2.2 to 77.0 uV and -64.4 to -11.2 uV over the corners.
+The gain error comes from the loop's finite DC gain (77.1 to 96.3 dB over the corners) and, chopped, from the charge of each phase change, which moves a little with the input level. The means at 0.8 and 1.25 V without mismatch are 2.2 to 76.6 uV and -66.2 to -10.7 uV over the corners.
 
-The input chopper's charge lands on a 5 pF capacitor at the ``in`` pin, so the pin moves by at most 1.9 mV for a few nanoseconds at each phase change behind a 1 kOhm source, and its mean current over whole chop periods is -0.20 to -0.86 nA. The error that this current leaves depends on the source's resistance:
+The input chopper's charge lands on a 5 pF capacitor at the ``in`` pin, so the pin moves by at most 1.7 mV for a few nanoseconds at each phase change behind a 1 kOhm source, and its mean current over whole chop periods is -0.20 to -0.86 nA. The error that this current leaves depends on the source's resistance:
 
 .. list-table:: In-pin current and its error, ``offset`` bench without mismatch, out against the source
    :header-rows: 1
@@ -115,32 +115,32 @@ The input chopper's charge lands on a 5 pF capacitor at the ``in`` pin, so the p
      - Corner
    * - 1 kOhm
      - -0.42 nA
-     - -4.1 uV
+     - -4.5 uV
      - tt, sign-off run
    * - 1 kOhm
      - -0.86 nA
-     - 26.7 uV
+     - 25.9 uV
      - ff_hot, sign-off run
    * - 10 kOhm
      - -0.31 nA
      - -0.8 uV
-     - tt
+     - tt, commit 5b7439b
    * - 10 kOhm
      - -0.94 nA
      - 35.2 uV
-     - ff_hot
+     - ff_hot, commit 5b7439b
    * - 100 kOhm
      - -0.14 nA
      - 10.0 uV
-     - tt
+     - tt, commit 5b7439b
    * - 100 kOhm
      - -0.88 nA
      - 113.2 uV
-     - ff_hot
+     - ff_hot, commit 5b7439b
 
 The 10 and 100 kOhm rows come from ``signoff sim signoff/troughfree.toml offset --corner tt,ff_hot --samples 0 --at rsrc=10k,100k`` on commit 5b7439b. The pin's current flows in the source's resistance, so at ff_hot a 100 kOhm source adds about 86 uV to the mean and takes it past 100 uV. Keep the source under about 50 kOhm, or buffer it.
 
-When ``chclk`` starts or stops, ``out`` moves by at most 0.50 mV (``offset_range`` bench). Runs at 0.5 and 4 MHz are given in the design notes.
+When ``chclk`` starts or stops, ``out`` moves by at most 0.49 mV (``offset_range`` bench). Runs at 0.5 and 4 MHz are given in the design notes.
 
 Noise and supply rejection
 --------------------------
@@ -167,7 +167,7 @@ The noise figures come from ``.noise`` with ``chclk`` held, in at 1.0 V through 
      - 49.0 to 79.1 uVrms
      - at most 88 uVrms
    * - Rejection of vdd and vddo together at 1 kHz
-     - 85.9 to 100.9 dB
+     - 85.7 to 100.9 dB
      -
    * - Rejection of vdd and vddo together at 100 kHz
      - 63.9 to 66.8 dB
@@ -183,11 +183,11 @@ The rejection is that of vdd and vddo moving together, as they do on the chip, w
 Power-down and test modes
 -------------------------
 
-In power-down a header cuts vddo from the output PMOS, the bias mirrors are cut and both output gates are pulled off, so ``out`` floats and the buffer draws 311 nA at 125 C at worst (ff_hot), with ``chclk`` held or running. When power-down ends, ``out`` is back within 5 mV of ``in`` after 1.29 us at worst and overshoots by at most 142 mV (ff_hot, from a 1.0 V input). Power-down also resets the chopper to state A. Wait at least 2 us after a mode change before you measure.
+In power-down a header cuts vddo from the output PMOS, the bias mirrors are cut and both output gates are pulled off, so ``out`` floats and the buffer draws 346 nA at 125 C at worst (ff_hot), with ``chclk`` held or running. When power-down ends, ``out`` is back within 5 mV of ``in`` after 1.42 us at worst and overshoots by at most 142 mV (ff_hot, from a 1.0 V input). Power-down also resets the chopper to state A. Wait at least 2 us after a mode change before you measure.
 
-With ``iqmon`` high a 1/20 copy of the amplifier (``tfb_replica``) follows ``in`` with nothing on its output, and a copy of its output NMOS sinks IQ/20 from ``atest``. Hold ``atest`` at 1.0 V. The replica has its own mismatch, so ``atest`` reads 84 to 125 percent of IQ/20 over 29 mismatch samples at tt. The 30th sample gave no figure in the sign-off run, because its unchopped offset (7.1 mV) kept ``out`` outside the 5 mV band that the same run uses to time the recovery. Treat it as a go or no-go check of the output stage's bias (a dead stage or a lost reference reads near zero), not as a measurement of IQ.
+With ``iqmon`` high a 1/20 copy of the amplifier (``tfb_replica``) follows ``in`` with nothing on its output, and a copy of its output NMOS sinks IQ/20 from ``atest``. Hold ``atest`` at 1.0 V. The replica has its own mismatch, so ``atest`` reads 80.1 to 130.1 percent of IQ/20 over 30 mismatch samples at tt. Treat it as a go or no-go check of the output stage's bias (a dead stage or a lost reference reads near zero), not as a measurement of IQ.
 
-With ``vgmon`` high the test bus carries ``gp - gn``, which moves with the output-stage bias. With a tester load of 100 pF parallel 10 MOhm on each bus line the reading differs from the gates' voltage in normal mode by 3.8 to 7.5 mV, worst at ff_hot, because the load's current from ``gp`` leaves the floating pair's 4.2 uA feed. ``gp`` is fed by that current alone, so a discharged bus holds ``gp`` low for tens of microseconds after ``vgmon`` rises, and the output stage conducts several milliamperes meanwhile (3.97 mA at tt 13 to 15 us after the change, ``model_modes`` deck of the model bench). Precharge the bus lines, or wait until the supply current is back, before you read.
+With ``vgmon`` high the test bus carries ``gp`` on ``tbus_p`` and ``gn`` on ``tbus_n``, so ``tbus_p - tbus_n`` moves with the output-stage bias. Each line is driven by a unity-gain OTA (``tfb_busbuf``) that runs only in this mode, so the tester's load never reaches the gates. With 100 pF parallel 10 MOhm on each bus line the reading differs from the gates' voltage in normal mode by at most 1.96 mV over 30 mismatch samples at tt, and by 0.75 mV at most without mismatch at every corner. The buffers add about 18 uA to the supply current in this mode (254.9 uA at tt, ``model_modes`` deck of the model bench). After ``vgmon`` rises into a discharged bus, ``gp`` is back within 1 mV after about 0.5 us, and the bus lines slew at about 0.1 V/us into their 100 pF, so allow 20 us before you read.
 
 Test register
 -------------
@@ -299,7 +299,7 @@ The table gives each row of the specification, its limit and the worst figure of
      - extracted core
    * - Start-up after a supply ramp of 1 us to 1 ms
      - at most 20 us
-     - 1.00 us
+     - 1.14 us
      - ss_cold, 1 us ramp
      - extracted core
    * - Tracking error, 0.8 to 1.25 V
@@ -309,7 +309,7 @@ The table gives each row of the specification, its limit and the worst figure of
      - extracted core
    * - Model against transistors, settling to 1 mV after a 50 mV step
      - at most 15 %
-     - 3.5 %
+     - 4.2 %
      - tt
      - model; extracted core
    * - Test register bench, failed checks
@@ -334,7 +334,7 @@ The table gives each row of the specification, its limit and the worst figure of
      - routed layout
    * - Power-down supply current at 125 C (stretch)
      - at most 1 uA
-     - 311 nA
+     - 346 nA
      - ff_hot, 125 C
      - extracted core
 
@@ -350,19 +350,19 @@ The project's own rows for the test modes run in the same sign-off run, once wit
      - Where
    * - ``atest`` against IQ/20, 30 mismatch samples
      - 50 to 150 %
-     - 84.0 to 125.0 % over 29 samples, no figure for sample 24
+     - 80.1 to 130.1 %
      - tt
    * - Replica start-up after ``iqmon`` rises
      - at most 5 us
-     - 0.49 us
+     - 0.55 us
      - ss_hot
    * - ``gp - gn`` read back on the test bus
      - at most 5 mV
-     - 7.50 mV, missed
-     - ff_hot, load to 1.0 V
+     - 1.96 mV over 30 samples
+     - tt, load to 1.0 V
    * - Recovery after power-down
      - at most 5 us
-     - 1.29 us
+     - 1.42 us
      - ss_hot, load to vss, set by the register
    * - Overshoot of ``out`` when power-down ends
      - at most 250 mV
@@ -538,10 +538,10 @@ The output stage with its floating control is drawn by ``layout/tfb_core.py`` an
 Limitations
 -----------
 
-Eight of the project's own rows are open and stand in ``signoff/pending`` with the records of the attempts made on them. The chopped mean misses the 100 uV aim in two of 30 samples at ff_hot (137.1 uV at worst), because the cascodes' threshold spread is not chopped. The ripple reaches 19.6 mV against 6 mV, because the loop follows the chopped offset and the unchopped offset has a sigma of 2.7 mV. The same offset kept one mismatch sample at tt more than 5 mV from its input after power-down, so the two ``atest`` rows got no figure for that sample. The gate read-back misses 5 mV at ff_hot and ss_hot (7.5 mV) with the tester's 10 MOhm load. With ``chclk`` held, every row of the specification is met, but the held offset of a part can reach several millivolts.
+Two of the project's own rows are open and stand in ``signoff/pending`` with the records of the attempts made on them. The chopped mean misses the 100 uV aim in two of 30 samples at ff_hot (136.9 uV at worst), because the cascodes' threshold spread is not chopped. The ripple reaches 19.4 mV against 6 mV, because the loop follows the chopped offset and the unchopped offset has a sigma of 2.7 mV. With ``chclk`` held, every row of the specification is met, but the held offset of a part can reach several millivolts.
 
-The plan's 3 mV budget for ``gp - dp`` is not met (-20.6 to +4.5 mV without mismatch), and a discharged test bus drags ``gp`` for tens of microseconds when ``vgmon`` rises (see Power-down and test modes).
+The plan's 3 mV budget for ``gp - dp`` is not met (-20.6 to +4.5 mV without mismatch), and only the output stage is drawn. The other blocks, the test-bus buffers among them, are simulated from their schematics with estimated wire loads.
 
 With the supply off, the input chopper's PMOS wells sit at vdd, and their junctions pull the ``in`` pin toward vss through the source's own resistance.
 
-At six of the 66 crossings of process, supply, temperature and passives (``make crossings`` on commit 5b7439b) the phase margin falls to 40.9 to 49.7 degrees, cold or at room temperature with the resistors and capacitors at their high bound and a fast PMOS, and at fs, 1.62 V, 125 C the DC loop gain falls to 67.7 dB. With ``chclk`` running through the supply ramp, start-up takes 25.6 to 90.6 us at eight crossings at 1.98 V. These crossings lie outside the sign-off corners, and both misses are listed open. The IQ spread over 300 samples (``make iq-spread``) was last run before the first stage was chopped.
+At six of the 66 crossings of process, supply, temperature and passives (``signoff sim benches/crossings.toml loop`` on commit 440a5bb, before the test-bus buffers were enlarged) the phase margin falls to 40.9 to 49.7 degrees, cold or at room temperature with the resistors and capacitors at their high bound and a fast PMOS, and at fs, 1.62 V, 125 C the DC loop gain falls to 67.9 dB. These crossings lie outside the sign-off corners, and both misses are listed open. Start-up with ``chclk`` running through the supply ramp takes 1.63 us at worst at the eight 1.98 V crossings where it used to miss (commit 440a5bb). The IQ spread over 300 samples (``make iq-spread``) was last run before the first stage was chopped.

@@ -160,8 +160,8 @@ The plan was broken by reviewers who saw only the requirements and the plan, and
    * - DR-25
      - tt, 24 mismatch draws of the first buffers. The read-back sigma was 1.56 mV (4.7 mV at 3 sigma) against 5 mV, and the rows held the nominal run only.
      - medium
-     - The buffers' gate area went from about 860 to 6,100 um2. The read-back rows carry 30 samples at every corner, which the ``testmodes`` bench already runs for its atest rows.
-     - ``readback`` and ``readback_vss`` rows with 30 samples at every corner
+     - The buffers' gate area went from about 860 to 6,100 um2. The read-back rows carry 30 samples at tt, which the ``testmodes`` bench already runs for its atest rows.
+     - ``readback`` and ``readback_vss`` rows with 30 samples at tt
    * - DR-26
      - The plan connects gp and gn to the bus through 20 kOhm, and the pin tables say so, while the buffers drive the bus actively and draw about 16 uA in the gate-monitor mode.
      - low

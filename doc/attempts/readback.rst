@@ -22,4 +22,4 @@ Attempt 3: a buffer on each bus line
 
 ``tfb_busbuf`` drives each bus line from a five-transistor OTA in unity gain, which runs only in the gate-monitor mode. The gp buffer has a low-threshold NMOS pair and the gn buffer a low-threshold PMOS pair, and each mirror is sized so that its diode sits near the gate that it follows, because the OTA's gain is only about 30. Each OTA senses the bus beyond the transmission gate, so the gate is inside its loop, and each input reaches ``gp`` or ``gn`` through a minimum sampling switch, so the loop's nodes see about 1 fF each in normal mode. The 20 kOhm resistors are gone. The gn buffer runs at 6 uA against 10 uA, so its lower transconductance turns the smaller ``gn`` load current into an error near the gp buffer's, and the two cancel in the difference.
 
-``readback`` reads 0.28 to 0.92 mV and ``readback_vss`` 0.21 to 0.88 mV at the five corners (``signoff sim signoff/troughfree.toml testmodes --corner tt,ss_cold,ss_hot,ff_hot,ss_cold_low --samples 0``, commit ea6af2c), and the register-driven rows read 0.49 and 0.60 mV at ff_hot. Five mismatch samples at tt put the sigma of the read-back error at about 2.9 mV (signed errors +2.91, -1.90, -0.23, -4.88 and -2.37 mV, ``--corner tt --samples 5``). That is an estimate from five samples. A review then found the gn buffer's pair in triode at fs, 125 C (5.93 mV at fs, 1.98 V, 125 C). With its well on vdd and both buffers at L = 4 um or more, the read-back reads 0.72 mV there and 0.04 to 1.96 mV over 30 samples at tt, and the read-back rows now hold 30 samples at every corner (see *Entering the gate-monitor mode* in the design notes). The four rows are met and leave ``signoff/pending``.
+``readback`` reads 0.28 to 0.92 mV and ``readback_vss`` 0.21 to 0.88 mV at the five corners (``signoff sim signoff/troughfree.toml testmodes --corner tt,ss_cold,ss_hot,ff_hot,ss_cold_low --samples 0``, commit ea6af2c), and the register-driven rows read 0.49 and 0.60 mV at ff_hot. Five mismatch samples at tt put the sigma of the read-back error at about 2.9 mV (signed errors +2.91, -1.90, -0.23, -4.88 and -2.37 mV, ``--corner tt --samples 5``). That is an estimate from five samples. A review then found the gn buffer's pair in triode at fs, 125 C (5.93 mV at fs, 1.98 V, 125 C). With its well on vdd and both buffers at L = 4 um or more, the read-back reads 0.72 mV there and 0.04 to 1.96 mV over 30 samples at tt, and the read-back rows now hold 30 samples at tt (see *Entering the gate-monitor mode* in the design notes). The four rows are met and leave ``signoff/pending``.
