@@ -357,7 +357,7 @@ With the extracted core, the model bench, the flow and the first chopped stage, 
 - The ``chopclk`` bench's largest step went from 100 to 300 ps, because the edges themselves are resolved by the step control and the idle time between them took most of the run. It took 32 s for tt, ss_cold and ff_hot in place of 87 s. The clock block's supply current moved from 4.40 to 4.44 uA at ff_hot, the duty by under 0.01 %, and the CHI gap at tt by under 60 ps.
 - ``offset`` reads 4 whole chop periods in place of 8 and ends at 15.75 us in place of 19.75 us, and ``offset_range`` reads 4 periods at each level and starts the clock at 5 us. On the same record the mean over 4 to 8 us and over 4 to 12 us differ by 0.5 uV at tt and 0.2 uV at ff_hot.
 
-``.ci/run`` prints its own run time. The sign-off run of commit 5b7439b (fresh clone, empty HOME) took 23 min 15 s on 8 cores. With the test-bus buffers and the recovery measure, the sign-off run of commit fc20ca3 (fresh clone, empty HOME, with a copy of the shared folder beside it) took 26 min 43 s. Its benches took, in core-minutes read from the file times of its run folders, 28 for ``testmodes``, 26 for ``quiescent`` (270 mismatch runs), 23 for ``offset`` (150 mismatch runs), 22 for ``startup``, 12 for ``thd``, 11 for ``model``, 8 for ``follow``, 6 for ``testmodes_register`` and 3 for ``chopclk``, about 141 in all.
+``.ci/run`` prints its own run time. The sign-off run of commit 5b7439b (fresh clone, empty HOME) took 23 min 15 s on 8 cores. Its benches took, in core-minutes read from the file times of its run folders, 28 for ``testmodes``, 26 for ``quiescent`` (270 mismatch runs), 23 for ``offset`` (150 mismatch runs), 22 for ``startup``, 12 for ``thd``, 11 for ``model``, 8 for ``follow``, 6 for ``testmodes_register`` and 3 for ``chopclk``, about 141 in all. With the test-bus buffers and the recovery measure, the sign-off run of commit fc20ca3 (fresh clone, empty HOME, with a copy of the shared folder beside it) took 26 min 43 s.
 
 Model with the chopper
 ----------------------
