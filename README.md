@@ -74,7 +74,7 @@ The project's own rows for the chopped mode, with `chclk` at 2 MHz, and for the 
 | CHI gap at the switches, 30 samples | 2 to 5 ns | 2.43 to 4.44 ns | ff_hot; ss_cold |
 | Overlap of CHO, CHN and CHT at the switches, 30 samples | 0 to 1 ns | 0.36 to 0.88 ns | ff_hot; ss_cold |
 | Margin of the overlap inside the CHI gap, 30 samples | at least 0 ns | 0.79 ns | ff_hot |
-| Current difference of the feeds PT and PT', 30 samples | -20 to 20 nA | -6.5 to 10.4 nA | every corner; ff_hot |
+| Current difference of the feeds PT and PT', 30 samples | -20 to 20 nA | -6.5 to 10.4 nA | ss_hot; ff_hot |
 | Chop duty with a 30/70 chclk | 49 to 51 % | 49.96 to 50.00 % | every corner |
 | Clock block supply current | at most 5 uA | 1.98 uA | ff_hot |
 | Excursion when chclk starts; stops | at most 6 mV | 0.49 mV; 0.02 mV | ff_hot |
