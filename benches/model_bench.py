@@ -7,7 +7,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from step_settle import settle_time
+from step_settle import settle_time, split_steps
 from wrdata import fail, progress, read_table
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -98,6 +98,13 @@ def step_model(folder):
         fail(f"vvp failed (exit {run.returncode}), see {folder / 'model_step.log'}")
 
 
+def settle_both(path):
+    # Settling times after the step up and the step back down
+    time, source, output = read_table(path, 3).T
+    up, down = split_steps(time, source)
+    return settle_time(time[up], source[up], output[up]), settle_time(time[down], source[down], output[down])
+
+
 def main():
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
         if not os.environ.get(name):
@@ -114,10 +121,11 @@ def main():
     (folder / "model_params.svh").write_text("\n".join(lines) + "\n")
     progress("wrote model_params.svh")
 
-    # Step both and compare
+    # Step both up and down, and compare
     step_model(folder)
-    transistor = settle_time(*read_table(folder / "step.dat", 3).T)
-    model = settle_time(*read_table(folder / "model_step.dat", 3).T)
+    transistor = settle_both(folder / "step.dat")
+    model = settle_both(folder / "model_step.dat")
+    errors = [settle_error_pct(m, t) for m, t in zip(model, transistor)]
 
     print(f"ugf_mhz = {found['UGF_HZ'][1] / 1e6:.4f}")
     print(f"pole2_mhz = {found['POLE2_HZ'][1] / 1e6:.4f}")
@@ -127,9 +135,11 @@ def main():
     print(f"offset_a_mv = {found['OFFSET_A_V'][1] * 1e3:.4f}")
     print(f"offset_b_mv = {found['OFFSET_B_V'][1] * 1e3:.4f}")
     print(f"chop_offset_uv = {found['CHOP_MEAN_V'][1] * 1e6:.2f}")
-    print(f"settle_transistor_ns = {transistor * 1e9:.3f}")
-    print(f"settle_model_ns = {model * 1e9:.3f}")
-    print(f"settle_error_pct = {settle_error_pct(model, transistor):.3f}")
+    for direction, t, m, e in zip(("rise", "fall"), transistor, model, errors):
+        print(f"settle_{direction}_transistor_ns = {t * 1e9:.3f}")
+        print(f"settle_{direction}_model_ns = {m * 1e9:.3f}")
+        print(f"settle_{direction}_error_pct = {e:.3f}")
+    print(f"settle_error_pct = {max(errors):.3f}")
 
 
 if __name__ == "__main__":

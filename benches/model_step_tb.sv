@@ -1,4 +1,4 @@
-// 50 mV step of tfb_buffer_model
+// 50 mV steps of tfb_buffer_model, up from 1.0 V and back down
 
 `timescale 1ns / 1ps
 
@@ -7,6 +7,7 @@ module model_step_tb;
   `include "model_params.svh"
 
   localparam real STEP_NS = 2000.0;
+  localparam real BACK_NS = 3500.0;
   localparam real EDGE_NS = 1.0;
   localparam real END_NS = 5000.0;
   localparam real SAMPLE_NS = 0.2;
@@ -36,10 +37,12 @@ module model_step_tb;
     .tbus_hiz(tbus_hiz)
   );
 
-  // ramp the input by 50 mV
+  // ramp the input up by 50 mV, and back down
   initial begin
     #(STEP_NS);
     repeat (10) #(EDGE_NS / 10.0) in = in + 0.005;
+    #(BACK_NS - STEP_NS - EDGE_NS);
+    repeat (10) #(EDGE_NS / 10.0) in = in - 0.005;
   end
 
   // write the record from 1.9 us on

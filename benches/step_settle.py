@@ -52,6 +52,20 @@ def settle_time(time, source, output, band=BAND):
     return exit_time - step_time
 
 
+def split_steps(time, source):
+    # Cut a record of a step and the step back halfway between the two edges
+    span = np.max(np.abs(source - source[0]))
+    if span < 10 * BAND:
+        fail(f"input moves by {span * 1e3:.3f} mV, too little against a {BAND * 1e3:g} mV band")
+    away = np.abs(source - source[0]) > span / 2
+    first = int(np.argmax(away))
+    if not away[first] or np.all(away[first:]):
+        fail("the record has no step back to its first level")
+    back = first + int(np.argmin(away[first:]))
+    middle = int(np.searchsorted(time, 0.5 * (time[first] + time[back])))
+    return slice(0, middle), slice(middle, len(time))
+
+
 def parse_arguments():
     parser = argparse.ArgumentParser(description="Settling time to 1 mV after an input step")
     parser.add_argument("path", help="record of time, input and output")

@@ -1,11 +1,17 @@
 # Step settling script tests
 
 import math
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from bench_scripts import read_figures, run_script
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+from step_settle import settle_time, split_steps  # noqa: E402
 
 STEP = 0.2e-9
 EDGE = 100e-9
@@ -91,3 +97,29 @@ def test_still_moving_at_end(tmp_path):
 
 def test_no_input_step(tmp_path):
     refused(run_script("step_settle.py", write(tmp_path / "step.dat", record(exponential(20e-9), size=0.001))))
+
+
+# Check the split of a step up and back down
+
+def up_and_down(tau_up, tau_down, start=1.0, size=0.05, back=1e-6, end=2e-6):
+    # An exponential after each edge, from the level before it
+    time = np.arange(0.0, end + STEP / 2, STEP)
+    source = np.where((time >= EDGE) & (time < back), start + size, start)
+    high = start + size * np.where(time < EDGE, 0.0, 1.0 - np.exp(-(time - EDGE) / tau_up))
+    level_back = start + size * (1.0 - np.exp(-(back - EDGE) / tau_up))
+    low = start + (level_back - start) * np.exp(-(time - back) / tau_down)
+    return time, source, np.where(time < back, high, low)
+
+
+def test_split_keeps_each_step_whole():
+    time, source, output = up_and_down(20e-9, 40e-9)
+    up, down = split_steps(time, source)
+    assert time[up.stop] == pytest.approx(0.55e-6, abs=STEP)
+    assert settle_time(time[up], source[up], output[up]) == pytest.approx(20e-9 * math.log(50), rel=0.01)
+    assert settle_time(time[down], source[down], output[down]) == pytest.approx(40e-9 * math.log(50), rel=0.01)
+
+
+def test_split_refuses_record_without_step_back():
+    time, source, _ = record(exponential(20e-9))
+    with pytest.raises(SystemExit):
+        split_steps(time, source)
