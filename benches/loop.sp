@@ -1,5 +1,5 @@
 * loop gain of tfb_amp, loop broken at inn
-.param tramp=1u pdlevel=0 cload=20p state=0
+.param tramp=1u pdlevel=0 cload=20p state=0 ifloat=0
 .include $ROOT/benches/tester.inc
 .include $ROOT/spice/tfb_amp.spice
 
@@ -8,6 +8,10 @@ Rin insrc inp 1k
 Xdut vdd vddo 0 inp inn out iref pd iqmon vgmon atest tbus_p tbus_n chclk tfb_amp
 Rload out vlr 5k
 Cload out vlr {cload}
+
+* current across the floating pair, zero for the loop rows
+* The model bench sets it to move IQ and reads the loop at each IQ.
+Ifloat xdut.gp xdut.gn DC {ifloat}
 
 * break the loop for AC only
 Lbreak out innfb 1T
@@ -23,8 +27,10 @@ Rstate xdut.xchop.q statelevel 1k
 .csparam vhalf={vdd/2}
 
 .control
-save v(out) v(inn) v(xdut.xchop.q)
+save v(out) v(inn) v(xdut.xchop.q) i(vmddo)
 op
+let iq_ua = i(vmddo)*1e6
+echo "iq_ua = $&iq_ua"
 let divider_state = v(xdut.xchop.q) gt vhalf
 echo "divider_state = $&divider_state"
 ac dec 40 1 1G
@@ -38,16 +44,11 @@ meas ac ugf_hz when gain_db=0
 meas ac phase_ugf find phase_deg when gain_db=0
 let pm_deg = 180 + phase_ugf
 let ugf_mhz = ugf_hz/1e6
-
-* second pole of a two-pole fit, where the phase reaches -135 deg
-meas ac pole2_hz when phase_deg=-135
-let pole2_mhz = pole2_hz/1e6
 echo "pm_deg = $&pm_deg"
 echo "ugf_mhz = $&ugf_mhz"
 echo "dc_gain_db = $&dc_gain_db"
-echo "pole2_mhz = $&pole2_mhz"
 
-* keep the loop gain for the datasheet
+* keep the loop gain for the datasheet and the model bench's fit
 set wr_singlescale
 set wr_vecnames
 wrdata loop.dat gain_db phase_deg

@@ -23,10 +23,17 @@ module model_step_tb;
   integer record;
 
   tfb_buffer_model #(
-    .UGF_HZ(UGF_HZ), .POLE2_HZ(POLE2_HZ),
+    .GBW_HZ(GBW_HZ), .ZERO_HZ(ZERO_HZ), .PAIR_HZ(PAIR_HZ), .PAIR_DAMPING(PAIR_DAMPING),
+    .DELAY_NS(DELAY_NS),
+    .IQ_LOW_RATIO(IQ_LOW_RATIO), .GBW_IQ_LOW_HZ(GBW_IQ_LOW_HZ), .ZERO_IQ_LOW_HZ(ZERO_IQ_LOW_HZ),
+    .PAIR_IQ_LOW_HZ(PAIR_IQ_LOW_HZ), .PAIR_DAMPING_IQ_LOW(PAIR_DAMPING_IQ_LOW),
+    .IQ_HIGH_RATIO(IQ_HIGH_RATIO), .GBW_IQ_HIGH_HZ(GBW_IQ_HIGH_HZ), .ZERO_IQ_HIGH_HZ(ZERO_IQ_HIGH_HZ),
+    .PAIR_IQ_HIGH_HZ(PAIR_IQ_HIGH_HZ), .PAIR_DAMPING_IQ_HIGH(PAIR_DAMPING_IQ_HIGH),
+    .IQ_MODE_PER_V(IQ_MODE_PER_V), .IQ_MODE_TAU_NS(IQ_MODE_TAU_NS),
+    .IN_CAP_F(IN_CAP_F), .SOURCE_OHM(SOURCE_OHM),
     .SLEW_RISE_V_PER_US(SLEW_RISE_V_PER_US), .SLEW_FALL_V_PER_US(SLEW_FALL_V_PER_US),
     .OFFSET_A_V(OFFSET_A_V), .OFFSET_B_V(OFFSET_B_V), .CHOP_MEAN_V(CHOP_MEAN_V),
-     .OUT_LOW_V(OUT_LOW_V), .OUT_HIGH_DROP_V(OUT_HIGH_DROP_V),
+    .OUT_LOW_V(OUT_LOW_V), .OUT_HIGH_DROP_V(OUT_HIGH_DROP_V),
     .SOURCE_MAX_A(SOURCE_MAX_A), .SINK_MAX_A(SINK_MAX_A),
     .IDD_NORMAL_A(IDD_NORMAL_A), .IDD_POWERDOWN_A(IDD_POWERDOWN_A),
     .IDD_IQMON_A(IDD_IQMON_A), .IDD_VGMON_A(IDD_VGMON_A),
@@ -45,17 +52,17 @@ module model_step_tb;
     repeat (10) #(EDGE_NS / 10.0) in = in - 0.005;
   end
 
-  // write the record from 1.9 us on
+  // write the record from as long before the step as the step back lies after it
   initial begin
     record = $fopen("model_step.dat", "w");
     $fdisplay(record, "time in out");
-    #(STEP_NS - 100.0);
+    #(STEP_NS - (BACK_NS - STEP_NS) / 2.0);
     while ($realtime < END_NS) begin
       $fdisplay(record, "%.6e %.9e %.9e", $realtime * 1.0e-9, in, out);
       #(SAMPLE_NS);
     end
     $fclose(record);
-    $display("model_step_tb: wrote %0d ns of record", END_NS - STEP_NS + 100.0);
+    $display("model_step_tb: wrote %0d ns of record", END_NS - STEP_NS + (BACK_NS - STEP_NS) / 2.0);
     $finish;
   end
 

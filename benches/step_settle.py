@@ -53,7 +53,10 @@ def settle_time(time, source, output, band=BAND):
 
 
 def split_steps(time, source):
-    # Cut a record of a step and the step back halfway between the two edges
+    # Cut a record of a step and the step back into one window for each
+    # The cut lies halfway between the two edges. The first window starts as long before its
+    # edge as it ends after it, so both windows' tails begin well after their edges, however
+    # long the record runs before the first step.
     span = np.max(np.abs(source - source[0]))
     if span < 10 * BAND:
         fail(f"input moves by {span * 1e3:.3f} mV, too little against a {BAND * 1e3:g} mV band")
@@ -63,7 +66,8 @@ def split_steps(time, source):
         fail("the record has no step back to its first level")
     back = first + int(np.argmin(away[first:]))
     middle = int(np.searchsorted(time, 0.5 * (time[first] + time[back])))
-    return slice(0, middle), slice(middle, len(time))
+    start = int(np.searchsorted(time, 2 * time[first] - time[middle]))
+    return slice(start, middle), slice(middle, len(time))
 
 
 def parse_arguments():

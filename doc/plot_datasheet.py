@@ -16,6 +16,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+from step_settle import split_steps  # noqa: E402
 from thd_fft import whole_period_record  # noqa: E402
 from wrdata import fail, progress, read_table  # noqa: E402
 
@@ -140,19 +141,24 @@ def plot_startup(run, out):
 
 
 def plot_step(run, out):
+    # The step up and the step back down, each against its own final value
     folder = run / "spec/model/tt"
-    figure, axis = plt.subplots(figsize=SIZE)
+    figure, axes = plt.subplots(1, 2, figsize=SIZE, sharey=True)
     for name, label in (("step.dat", "transistors, extracted core"), ("model_step.dat", "model")):
         time, source, output = record(folder / name, 3).T
-        start = time[np.argmax(source - source[0] > 0.025)]
-        shown = (time >= start - 20e-9) & (time <= start + 200e-9)
-        axis.plot((time[shown] - start) * 1e9, (output[shown] - output[-1]) * 1e3, label=label)
-    axis.axhspan(-1, 1, color="grey", alpha=0.2, label="1 mV band")
-    axis.set_xlabel("Time from the input edge (ns)")
-    axis.set_ylabel("out - final value (mV)")
-    axis.set_ylim(-55, 10)
-    axis.legend(fontsize=8)
-    axis.grid(alpha=0.3)
+        for axis, window, title in zip(axes, split_steps(time, source), ("Step up", "Step back down")):
+            t, s, o = time[window], source[window], output[window]
+            start = t[np.argmax(np.abs(s - s[0]) > 0.025)]
+            shown = (t >= start - 20e-9) & (t <= start + 200e-9)
+            axis.plot((t[shown] - start) * 1e9, (o[shown] - o[-1]) * 1e3, label=label)
+            axis.set_title(title, fontsize=9)
+    for axis in axes:
+        axis.axhspan(-1, 1, color="grey", alpha=0.2, label="1 mV band")
+        axis.set_xlabel("Time from the input edge (ns)")
+        axis.set_ylim(-8, 8)
+        axis.grid(alpha=0.3)
+    axes[0].set_ylabel("out - final value (mV)")
+    axes[1].legend(fontsize=7)
     save(figure, out / "model_step.png", run)
 
 

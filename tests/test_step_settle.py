@@ -115,8 +115,20 @@ def test_split_keeps_each_step_whole():
     time, source, output = up_and_down(20e-9, 40e-9)
     up, down = split_steps(time, source)
     assert time[up.stop] == pytest.approx(0.55e-6, abs=STEP)
+    assert time[up.start] == pytest.approx(0.0, abs=STEP)
     assert settle_time(time[up], source[up], output[up]) == pytest.approx(20e-9 * math.log(50), rel=0.01)
     assert settle_time(time[down], source[down], output[down]) == pytest.approx(40e-9 * math.log(50), rel=0.01)
+
+
+def test_split_starts_first_window_before_its_edge():
+    # A record that runs long before the first step gives a first window as long after its
+    # edge as before it
+    time, source, output = up_and_down(20e-9, 40e-9)
+    time = time + 3e-6
+    time = np.concatenate([np.arange(0.0, 3e-6, STEP), time])
+    source = np.concatenate([np.full(len(time) - len(source), source[0]), source])
+    up, _ = split_steps(time, source)
+    assert time[up.start] == pytest.approx(3e-6 + EDGE - 0.45e-6, abs=STEP)
 
 
 def test_split_refuses_record_without_step_back():
