@@ -14,7 +14,12 @@ Cload out vlr 20p
 save v(out) v(sup)
 op
 let top = v(sup)
-dc Vin 0 $&top 10m
+
+* 36 steps from vss to the supply
+* The extremes lie at the two ends, and with the settings that signoff gives ngspice each point
+* of the sweep steps gmin, so a finer sweep only costs time.
+let sweep_step = top/36
+dc Vin 0 $&top $&sweep_step
 meas dc out_low_v min v(out)
 meas dc out_high_v max v(out)
 echo "out_low_v = $&out_low_v"

@@ -179,8 +179,9 @@ module tfb_buffer_model #(
   // the slew rate. The nulling zero leads it, the delay stands for the poles above the
   // crossover, and the output pole pair follows. The output stage bounds both the load current
   // and the level.
-  // Each output slope leaves charge on MPO's gate that the floating pair takes away slowly, so
-  // IQ falls after a rising step and rises after a falling one, over IQ_MODE_TAU_NS. The loop's
+  // The first stage moves gn at once while gp follows through the gate-coupling capacitor and
+  // the floating pair, so each output slope moves gp - gn, which sets IQ. IQ falls after a
+  // rising step and rises after a falling one, and returns over IQ_MODE_TAU_NS. The loop's
   // figures follow IQ, which makes the step's ringing depend on its direction.
   always #(TIME_STEP_NS) begin
     if (pd) begin
