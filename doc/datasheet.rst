@@ -5,7 +5,7 @@ troughfree-buffer is a unity-gain class-AB buffer on SKY130 for the ADC inputs a
 
 The buffer is a two-stage Miller amplifier. A low-threshold NMOS pair delivers its signal through cascodes into the output NMOS gate ``gn``, and a floating PMOS and a floating NMOS between ``gn`` and the output PMOS gate ``gp`` carry it to ``gp`` and hold the two gates apart. A serial test register selects power-down and two test modes, which let a production tester read the output-stage bias.
 
-Every figure in this datasheet comes from the run of ``signoff run signoff/troughfree.toml`` that ``.ci/run`` made on a fresh clone of commit fc20ca3 on 2026-12-26, unless a row names another run. In that run the output stage (``tfb_core``) is simulated from its extracted layout and the other blocks from their schematics, with junction areas and estimated wire loads between blocks. Every row of the specification was met in that run with ``chclk`` held low. Some of the project's own rows are open, listed under Limitations, so the buffer is not signed off.
+Every figure in this datasheet comes from the run of ``signoff run signoff/troughfree.toml`` that ``.ci/run`` made on a fresh clone of commit fc20ca3 on 2026-12-26, unless a row names another run. The settling times and the model's figures come from the same kind of run on commit 2921a22, which changed the model and its bench and no circuit. In both runs the output stage (``tfb_core``) is simulated from its extracted layout and the other blocks from their schematics, with junction areas and estimated wire loads between blocks. Every row of the specification was met in both runs with ``chclk`` held low. Some of the project's own rows are open, listed under Limitations, so the buffer is not signed off.
 
 Pins
 ----
@@ -59,7 +59,7 @@ Drive ``pd``, ``iqmon`` and ``vgmon`` from the test register ``tfb_testreg`` bel
 Normal operation
 ----------------
 
-In normal mode the buffer draws 237.0 uA at tt from vdd and vddo together, of which about 130 uA is the output stage's quiescent current. The output sources at least 12.06 mA and sinks at least 12.87 mA with ``out`` 0.3 V from the rail (ss_hot, the weakest corner), so a step of load current or a switched-capacitor ADC input does not pull it out of its class-AB region. After a 50 mV input step the output settles to within 1 mV in 78 ns at tt.
+In normal mode the buffer draws 237.0 uA at tt from vdd and vddo together, of which about 130 uA is the output stage's quiescent current. The output sources at least 12.06 mA and sinks at least 12.87 mA with ``out`` 0.3 V from the rail (ss_hot, the weakest corner), so a step of load current or a switched-capacitor ADC input does not pull it out of its class-AB region. After a 50 mV input step at tt the output settles to within 1 mV in 77.6 ns when the step rises from 1.0 V and in 101.2 ns when it falls back (run of commit 2921a22).
 
 The buffer needs no start-up signal. The bias reaches its operating point on any supply ramp from 0 V with a rise time of 1 us to 1 ms, and the output follows ``in`` within 1.14 us after the end of the ramp at worst (ss_cold, 1 us ramp), with ``chclk`` held.
 
@@ -307,9 +307,9 @@ The table gives each row of the specification, its limit and the worst figure of
      - 0.22 mV at tt, 0.32 mV at every corner
      - tt; ss_hot
      - extracted core
-   * - Model against transistors, settling to 1 mV after a 50 mV step
+   * - Model against transistors, settling to 1 mV after a 50 mV step, the worse of the step up and the step down
      - at most 15 %
-     - 4.2 %
+     - 2.9 % (run of commit 2921a22)
      - tt
      - model; extracted core
    * - Test register bench, failed checks
@@ -466,7 +466,7 @@ The plots are made by ``doc/plot_datasheet.py`` from the same sign-off run's ``s
 
 .. figure:: model_step.png
 
-   50 mV input step at tt, transistors with the extracted core against the real-number model with its parameters from the same run. The grey band is the 1 mV settling band.
+   50 mV input steps at tt, up from 1.0 V and back down, transistors with the extracted core against the real-number model with its parameters from the same run (run of commit 2921a22). The grey band is the 1 mV settling band.
 
 .. figure:: chop_offset.png
 
@@ -479,7 +479,7 @@ The plots are made by ``doc/plot_datasheet.py`` from the same sign-off run's ``s
 Real-number model
 -----------------
 
-``model/tfb_buffer_model.sv`` models the buffer for chip-level simulation in SystemVerilog with real-valued ports. The first stage integrates ``slew * tanh(wgbw * error / slew)``, so it has the loop's gain for small errors and the measured slew rate for large ones. A second pole follows it. The output is then limited by the measured source and sink currents into the load and by the output swing. The model also gives the supply current in each mode, the ``atest`` current and the test-bus voltages. Its offset follows the chop state: held in state A or B it is that state's offset, and while ``chclk`` runs (a rising edge within one and a half of its periods, with periods under 2.5 us) each state carries a common residual that moves the mean over whole periods to the chopped mean, so chip-level simulation sees both the ripple and the mean.
+``model/tfb_buffer_model.sv`` models the buffer for chip-level simulation in SystemVerilog with real-valued ports. The source charges the ``in`` pin's capacitance through ``SOURCE_OHM``, 1 kOhm by default as in the benches. The loop is ``wgbw / s * (1 + s / wz) * wn^2 / (s^2 + 2 zeta wn s + wn^2) * exp(-s td)``. Its first stage integrates ``slew * tanh(wgbw * error / slew)``, so it has the loop's gain for small errors and the measured slew rate for large ones. The nulling zero leads it, the delay stands for the poles above the crossover, and the output pole pair follows. The first stage moves ``gn`` at once while ``gp`` follows through the gate-coupling capacitor and the floating pair, so each change of ``out`` moves ``gp - gn`` and with it the output-stage current, which returns over about 100 ns. The current falls after a rising step and rises after a falling one. The model carries that slow mode and takes the loop's figures at the present current, so a falling step rings longer than a rising one, as it does in the transistors. The output is then limited by the measured source and sink currents into the load and by the output swing. The model also gives the supply current in each mode, the ``atest`` current and the test-bus voltages. Its offset follows the chop state: held in state A or B it is that state's offset, and while ``chclk`` runs (a rising edge within one and a half of its periods, with periods under 2.5 us) each state carries a common residual that moves the mean over whole periods to the chopped mean, so chip-level simulation sees both the ripple and the mean.
 
 .. list-table::
    :header-rows: 1
@@ -522,9 +522,9 @@ Real-number model
      - logic output
      - high when the test bus is not driven
 
-The parameters' defaults in ``model/tfb_buffer_model.sv`` come from a model-bench run at tt on the first chopped stage and were not updated for the high-gain stage. Take the parameters of the corner that you simulate from ``model_params.svh`` of a model-bench run, as the model bench itself does. In the run named above the gate-monitor supply current and bus voltages there describe a discharged bus, not the settled mode (see Power-down and test modes). The model bench (``benches/model_bench.py``) runs the ``loop``, ``drive``, ``powerdown`` and ``offset`` decks and four decks of its own through the corner's models and netlists, writes ``model_params.svh`` in its run folder, and steps both the model and the transistors by 50 mV. For another corner run ``signoff sim signoff/troughfree.toml model --corner ss_cold`` and take the parameters from that run's ``model_params.svh``.
+The parameters' defaults in ``model/tfb_buffer_model.sv`` are the model bench's parameters at tt in the run of commit 2921a22 named above. Take the parameters of the corner that you simulate from ``model_params.svh`` of a model-bench run, as the model bench itself does. In that run the gate-monitor supply current and bus voltages describe a discharged bus, not the settled mode (see Power-down and test modes). The model bench (``benches/model_bench.py``) runs the ``loop`` deck three times, once as it is and once with 1 uA across the floating pair each way, then the ``drive``, ``powerdown`` and ``offset`` decks and five decks of its own through the corner's models and netlists. It fits the loop records from 100 kHz to 60 MHz (``benches/loop_fit.py``), reads the slow mode and the pin's capacitance from the ``model_ac`` deck's AC record, writes ``model_params.svh`` in its run folder, and steps both the model and the transistors up by 50 mV from 1.0 V and back down. For another corner run ``signoff sim signoff/troughfree.toml model --corner ss_cold`` and take the parameters from that run's ``model_params.svh``.
 
-The model is a two-pole fit. It does not describe the doublet and the pole pair that the loop has above its unity-gain frequency, the change of the step's shape with its size at ff_hot, the offset's spread, the spikes at each chop phase change, noise or the supply rejection. The second pole is taken where the loop phase reaches -135 degrees. Its gain-bandwidth is that of a two-pole loop with the measured unity-gain frequency, which is up to 1.9 times the integrator's own gain-bandwidth, so the model matches the transistors' settling time (3.5 % at tt, 6.6 % at ss_cold and 12.2 % at ff_hot) rather than the loop's shape.
+The model was compared with the transistors on 50 mV steps up and down at tt, ss_cold and ff_hot: its settling time to 1 mV is within 2.9 % of theirs at tt, 3.1 % at ss_cold and 4.6 % at ff_hot in either direction (run of commit 2921a22). Other step sizes were not compared. The fitted loop has no doublet below its crossover, as a nulling resistor far too long would leave, and the model does not describe the offset's spread, the spikes at each chop phase change, noise or the supply rejection.
 
 Layout
 ------

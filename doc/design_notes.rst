@@ -183,7 +183,7 @@ Crossings
      - fs, 1.62 V, 125 C, passives high
      - at most 5
 
-The phase margin misses the 50 degree row at six crossings, all cold or at room temperature with the passives high and a fast PMOS (fs and ff at -40 C at both supplies, tt at 1.98 V and -40 C, and fs at 1.98 V and 27 C, 40.9 to 49.7 degrees). The gp nulling resistor at its high bound puts the zero below the crossover where the weak-inversion pair's gm is highest. A shorter resistor mends it, but every such step moved the model row past 15 % at tt, because the model's agreement rests on the compensation (see *Model against the transistors* and *Phase margin at the crossings* under ``doc/attempts``), so the case stays in ``signoff/pending``. The DC gain misses its 70 dB at fs, 1.62 V, 125 C with either passive bound (67.9 and 68.9 dB in ``signoff sim benches/crossings.toml loop`` on commit 440a5bb). PT has only 0.17 V there, and its weak-inversion conductance (1.63 uS against 0.066 uS at fs, 1.98 V, -40 C) sets about 80 % of the conductance at gn, so an ideal feed in its place read 85.2 dB. CHT at 3 um in place of 1 um returns 12 mV of PT's headroom and gave 70.7 dB, but its gate charge raised the nominal chopped mean at ff_hot from 27 to 72 uV (``signoff sim signoff/troughfree.toml offset --corner tt,ff_hot --samples 0``), so CHT stays at 1 um and the case stays in ``signoff/pending``. Start-up after a 1 us ramp takes 1.58 us at worst with ``chclk`` held (fs, 1.98 V, -40 C, passives high). With ``chclk`` running it missed the 20 us row at eight crossings at 1.98 V, see *Chopped start-up at 1.98 V*. Power-down at 125 C draws 462.4 nA at worst (fs, 1.98 V, passives high), under the plan's 1 uA at that crossing (DR-18), and the header drops 6.15 mV at 4.4 mA at worst (sf, 1.62 V, -40 C). The run took about 56 minutes on 8 cores, most of it in the ``follow`` and ``startup`` benches with ``chclk`` running.
+The phase margin misses the 50 degree row at six crossings, all cold or at room temperature with the passives high and a fast PMOS (fs and ff at -40 C at both supplies, tt at 1.98 V and -40 C, and fs at 1.98 V and 27 C, 40.9 to 49.7 degrees). The gp nulling resistor at its high bound puts the zero below the crossover where the weak-inversion pair's gm is highest. A shorter resistor mends it, but every such step moved the model row past 15 % at tt with the two-pole model of that time, whose agreement rested on the compensation (*Phase margin at the crossings* under ``doc/attempts``), so the case stays in ``signoff/pending``. Those compensations have not been run with the present model. The DC gain misses its 70 dB at fs, 1.62 V, 125 C with either passive bound (67.9 and 68.9 dB in ``signoff sim benches/crossings.toml loop`` on commit 440a5bb). PT has only 0.17 V there, and its weak-inversion conductance (1.63 uS against 0.066 uS at fs, 1.98 V, -40 C) sets about 80 % of the conductance at gn, so an ideal feed in its place read 85.2 dB. CHT at 3 um in place of 1 um returns 12 mV of PT's headroom and gave 70.7 dB, but its gate charge raised the nominal chopped mean at ff_hot from 27 to 72 uV (``signoff sim signoff/troughfree.toml offset --corner tt,ff_hot --samples 0``), so CHT stays at 1 um and the case stays in ``signoff/pending``. Start-up after a 1 us ramp takes 1.58 us at worst with ``chclk`` held (fs, 1.98 V, -40 C, passives high). With ``chclk`` running it missed the 20 us row at eight crossings at 1.98 V, see *Chopped start-up at 1.98 V*. Power-down at 125 C draws 462.4 nA at worst (fs, 1.98 V, passives high), under the plan's 1 uA at that crossing (DR-18), and the header drops 6.15 mV at 4.4 mA at worst (sf, 1.62 V, -40 C). The run took about 56 minutes on 8 cores, most of it in the ``follow`` and ``startup`` benches with ``chclk`` running.
 
 The IQ spread below was run on the unchopped design and has not been repeated. ``make iq-spread`` runs the IQ row with 300 mismatch samples at its two extreme points, on the extracted core:
 
@@ -208,17 +208,15 @@ Every sample is inside the specification's 50 to 200 uA. One sample of 300 at ff
 Model against the transistors
 -----------------------------
 
-The first model took its second pole from the phase margin, as a pure two-pole loop would give it (26.4 MHz from 68.2 degrees at 10.57 MHz), and limited the Miller stage's rate with a hard clamp at the slew rate. At tt the model settled to 1 mV in 51.2 ns against 61.4 ns for the transistors, 16.7 percent apart (``signoff sim signoff/troughfree.toml model --corner tt``, extracted core). The loop is not a two-pole loop above its unity-gain frequency. The nulling zero sits near that frequency and lifts the phase margin, while the mirror node and the output stage add phase faster than one pole does (-141 degrees at 20 MHz, -180 degrees at 33 MHz). A second pole read from the margin is therefore too high, and the model overshot by about 1.1 mV while the transistors approach from below with a slow tail (about 1.9 mV at 40 ns, with a time constant near 12 ns).
+The loop is not a two-pole loop above its unity-gain frequency. The nulling zero sits near that frequency and lifts the phase margin, while the mirror node and the output stage add phase faster than one pole does (at tt -138 degrees at 17.8 MHz and -190 degrees at 31.6 MHz, ``loop`` bench). A second pole read from the margin or from the -135 degree point gave a model whose agreement with the transistors rested on where its own ringing happened to end, and it moved with every change of the compensation. The model bench therefore fits each loop record from 100 kHz to 60 MHz to an integrator with one zero, a pole pair and a delay (``benches/loop_fit.py``). At tt the fit's rms error is 0.005, gain in nepers and phase in radians.
 
-The ``loop`` bench now also prints the frequency where the loop phase reaches -135 degrees, which is where the second pole of a two-pole loop lies, and the model takes that (18.0 MHz) as its second pole. The input pair's current is a hyperbolic tangent of its input, so the model's first stage now runs at ``slew * tanh(wgbw * error / slew)``, which has the loop's gain at small error and the measured slew rate at large error. The model settles in 66.5 ns against 61.4 ns, 8.3 percent apart. The figure is smooth in the second pole near that point. With the model's equations stepped in a throwaway script (not part of the project), second poles from 16 to 24 MHz gave 57 to 71 ns, while near 26 MHz the settling time jumps by 15 ns as the overshoot crosses the 1 mV band.
+A falling 50 mV step rings longer than a rising one, and at tt the transistors settle to 1 mV in 101.2 ns falling against 77.6 ns rising. The cause is the floating pair's slow mode. The first stage moves ``gn`` at once, while ``gp`` follows through ``XCG`` and the floating pair, so ``gp - gn``, which sets IQ through the translinear loop, moves and then relaxes over about 100 ns. 50 ns after a rising step at tt, ``gp`` is 9.2 mV up and ``gn`` 9.2 mV down, and IQ is about 16 % low; after a falling step IQ is about 18 % high (a copy of the ``model_step`` deck with the gates and the vddo current saved, stepping once from rest). The loop follows IQ: with 22 % more IQ at tt its pole pair moves from 21.8 to 23.4 MHz and its damping from 0.66 to 0.62, so the step after a falling edge rings more. The model carries the slow mode as a high-pass of ``out``, with its gain and time constant fitted to the vddo current of the ``model_ac`` deck's AC run (5.30 per volt and 104 ns at tt), and takes the loop's figures at the present IQ from two more loop runs with 1 uA across the floating pair each way.
 
-The two-pole model does not describe the doublet that the nulling resistors leave. The planted fault ``nulling_resistor_tenfold`` shows it. With one nulling resistor ten times too long the transistors settle in 306 ns and the model, fitted to the same loop, in 86 ns, so ``model_settle`` fails.
+The ``in`` pin carries 5.30 pF at tt (``model_ac`` deck), so the bench's 1 kOhm source delays the transistors' step by about 5 ns. The model puts the same pole before its loop.
 
-On the first chopped stage the model settled in 64.8 ns at ss_cold against 133.0 ns for the transistors. Two causes were found, both on that stage's netlists. The ``model_step`` deck stepped the input at 2 us, when the output at ss_cold had come up only about 0.3 us before, so the transistors' step began from a moving state (an offset of -69.4 mV read before the step, against -0.008 mV settled). And the model's gain-bandwidth, taken from the unity-gain frequency and the -135 degree point as for a two-pole loop, is up to 1.9 times the integrator's own gain-bandwidth read a decade below the crossing (9.9 against 18.6 MHz at ss_cold), because the loop has a doublet and a pole pair above the crossing. With the step at 4 us and a model carrying the integrator's gain-bandwidth, the doublet and the pole pair fitted to the closed loop, the old stage read 5.1 % at ss_cold.
+The ``model_step`` deck steps up at 4 us, 3 us after the supply ramp, because at ss_cold the output is still moving at 2 us, and steps back down at 5.5 us. The model bench's two windows each start as long before their edge as they run after it, so each tail begins well after its step.
 
-On the high-gain stage the deck now steps at 4 us. The model with the fitted doublet and pole pair read 6.9 % at tt, 38.1 % at ss_cold and 7.2 % at ff_hot (``signoff sim signoff/troughfree.toml model --corner tt,ss_cold,ff_hot --samples 0``, on a copy with that model), so it was not kept. At ff_hot the transistors' step changes shape with its size (scaled to 50 mV, a trough of -1.97 mV for a 5 mV step and an overshoot of +1.08 mV for a 100 mV step), which a model of the small-signal loop cannot follow. The two-pole model with the settled step reads 3.5 % at tt, 6.6 % at ss_cold and 12.2 % at ff_hot (same command), and it is kept with the row ``model_settle_corners`` at 15 % at both corners. Its gain-bandwidth is still the two-pole one, so the agreement rests on the fit of the step, not on the loop's shape.
-
-The step at tt shows what the model leaves out. ``out`` is within 1 mV by about 40 ns, and then the floating pair's differential mode relaxes over about 100 ns (``gp`` moves by +8 mV and ``gn`` by -11 mV at 50 ns, and the vddo current by -17 uA), which moves ``out`` by -1.7 mV at 65 ns, so the transistors settle in 76.9 ns (a copy of the ``model_step`` deck with the gates and the vddo current saved, run on the compensation of attempt 1 in *Phase margin at the crossings*). The kept design's transistors settle in 77.6 ns at tt in the sign-off run of commit 5b7439b, and the two-pole model in 74.9 ns there only because its own ringing ends near the same time. A compensation with more phase margin makes the model settle sooner while the transistors stay near 77 ns, so the model row at tt failed with every compensation that mended the crossings' phase margin (18.1 to 22.4 %, *Phase margin at the crossings* under ``doc/attempts``). A second pole taken from the phase margin in place of the -135 degree point read 34.7 % at tt on the same records. A model with the floating pair's mode, its time constant taken from a block simulation, is the next step. It has not been built.
+With these the model reads 2.9 % at tt, 3.1 % at ss_cold and 4.6 % at ff_hot, the worse of the two directions at each corner (run of commit 2921a22). With one nulling resistor ten times too long (the planted fault ``nulling_resistor_tenfold``) the loop has a doublet near 1 MHz that the fitted shape has no term for. At tt the transistors then settle in 232.4 ns rising and 260.7 ns falling against 187.1 and 173.2 ns for the model, and ``model_settle`` fails at 33.6 % (``signoff sim signoff/troughfree.toml model --corner tt`` on a copy with the fault's patch).
 
 Test register and its flow
 --------------------------
@@ -358,6 +356,8 @@ With the extracted core, the model bench, the flow and the first chopped stage, 
 - ``offset`` reads 4 whole chop periods in place of 8 and ends at 15.75 us in place of 19.75 us, and ``offset_range`` reads 4 periods at each level and starts the clock at 5 us. On the same record the mean over 4 to 8 us and over 4 to 12 us differ by 0.5 uV at tt and 0.2 uV at ff_hot.
 
 ``.ci/run`` prints its own run time. The sign-off run of commit 5b7439b (fresh clone, empty HOME) took 23 min 15 s on 8 cores. Its benches took, in core-minutes read from the file times of its run folders, 28 for ``testmodes``, 26 for ``quiescent`` (270 mismatch runs), 23 for ``offset`` (150 mismatch runs), 22 for ``startup``, 12 for ``thd``, 11 for ``model``, 8 for ``follow``, 6 for ``testmodes_register`` and 3 for ``chopclk``, about 141 in all. With the test-bus buffers and the recovery measure, the sign-off run of commit fc20ca3 (fresh clone, empty HOME, with a copy of the shared folder beside it) took 26 min 43 s.
+
+The sign-off run of commit 2921a22, with the model's slow mode, took 33 min 21 s the same way, 1667 s of it in the rows and 266 s in the faults. The model bench took 6 min at tt there, and its planted fault reruns it after the rows. Under the ngspice settings that signoff gives, each point of the ``model_swing`` deck's 10 mV sweep stepped gmin, and the deck alone took 2 min 38 s at tt. A sweep of 36 steps from vss to the supply gives the same swing at tt, ss_cold and ff_hot in about 35 s, and ``signoff sim signoff/troughfree.toml model --corner tt`` took 3 min 14 s with it (commit 3307dc7). No whole CI run has been made on that commit.
 
 Model with the chopper
 ----------------------

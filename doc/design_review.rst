@@ -167,3 +167,8 @@ The plan was broken by reviewers who saw only the requirements and the plan, and
      - low
      - The pin tables of the README and the datasheet, and the design notes, describe the buffers. The gate-monitor supply current is in the datasheet and in the model's parameters.
      - ``model`` bench, whose ``model_modes`` deck reads the gate-monitor supply current and bus voltages
+   * - DR-27
+     - A falling 50 mV step rings longer than a rising one, which the two-pole model missed by 25.8 % at tt.
+     - medium
+     - The model carries IQ's slow mode and takes the loop along IQ.
+     - ``model_settle`` rows, both directions

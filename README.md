@@ -38,7 +38,7 @@ The core (`tfb_core`: MPH, MPO, MNO, the stacks and the floating pair) is drawn 
 
 ## Results
 
-Every figure below comes from the run of `signoff run signoff/troughfree.toml` that `.ci/run` made on a fresh clone of commit fc20ca3 on 2026-12-26 with an empty HOME (kind models, with the extracted core and the other blocks as schematic netlists with junction areas and estimated wire loads), at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C), and the project's own corner ss_cold_low (ss_cold with the passives low). The IQ row runs 30 fixed-seed mismatch samples at three temperatures at tt, ss_cold and ff_hot, the atest and read-back rows 30 samples at tt, and the chopped-offset rows 30 samples at every corner. Every locked row was met with `chclk` held low, and the four planted faults were caught (a Miller capacitor returned to vss, a nulling resistor ten times too long, a register that takes three-bit frames, and an NMOS mirror chopper switch on the wrong phase). The run ended SIGNOFF OPEN on `troughfree`, with 72 of 74 rows met and the 2 others listed in `signoff/pending`, and SIGNOFF PASS on `tfb_core`. The buffer is not signed off while those rows are open. CI took 26 min 43 s on 8 cores and ran the project's 139 tests. The datasheet, `doc/datasheet.rst`, gives the figures with the conditions of use.
+Every figure below comes from the run of `signoff run signoff/troughfree.toml` that `.ci/run` made on a fresh clone of commit fc20ca3 on 2026-12-26 with an empty HOME (kind models, with the extracted core and the other blocks as schematic netlists with junction areas and estimated wire loads), at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C), and the project's own corner ss_cold_low (ss_cold with the passives low). The IQ row runs 30 fixed-seed mismatch samples at three temperatures at tt, ss_cold and ff_hot, the atest and read-back rows 30 samples at tt, and the chopped-offset rows 30 samples at every corner. Every locked row was met with `chclk` held low, and the four planted faults were caught (a Miller capacitor returned to vss, a nulling resistor ten times too long, a register that takes three-bit frames, and an NMOS mirror chopper switch on the wrong phase). The run ended SIGNOFF OPEN on `troughfree`, with 72 of 74 rows met and the 2 others listed in `signoff/pending`, and SIGNOFF PASS on `tfb_core`. The buffer is not signed off while those rows are open. CI took 26 min 43 s on 8 cores and ran the project's 139 tests. The model rows and the settling times come from the same kind of run on a fresh clone of commit 2921a22 on 2026-12-26, which changed the model and its bench and no circuit. That run ended SIGNOFF OPEN with the same 72 of 74 rows met and the same 2 open, caught the four faults (the long nulling resistor at 33.6 % on the model row) and ended SIGNOFF PASS on `tfb_core`. It took 33 min 21 s on 8 cores, over the 30-minute aim, and ran 153 tests. Commit 3307dc7 then swept the model bench's swing deck in 36 steps in place of 10 mV steps, which gives the same swing at tt, ss_cold and ff_hot and cut that deck at tt from 2 min 38 s to about 35 s; no whole CI run has been made since. The datasheet, `doc/datasheet.rst`, gives the figures with the conditions of use.
 
 signoff's table marks the analog rows "met on the schematic" because every block but the core is simulated from its schematic. The core is the extracted layout in every row.
 
@@ -53,7 +53,7 @@ signoff's table marks the analog rows "met on the schematic" because every block
 | Start-up after a 1 us to 1 ms supply ramp | at most 20 us | 1.14 us | ss_cold, 1 us ramp |
 | Tracking error, 0.8 to 1.25 V, typical | at most 5 mV | 0.22 mV | tt |
 | Tracking error, 0.8 to 1.25 V | at most 5 mV | 0.32 mV | ss_hot |
-| Model against transistors, settling to 1 mV after a 50 mV step | at most 15 % | 4.2 % | tt |
+| Model against transistors, settling to 1 mV after a 50 mV step, the worse of the step up and the step down | at most 15 % | 2.9 % (run of 2921a22) | tt |
 | Test register bench, failed checks; reset test, unknown outputs | 0 | 0; 0 | Icarus |
 | Test register route violations; setup and hold slack, slow and fast | 0; at least 0 ns | 0; 9.65, 9.87, 0.91, 0.24 ns | OpenROAD, sky130hd |
 | Power-down supply current at 125 C (stretch) | at most 1000 nA | 346 nA | ff_hot |
@@ -85,11 +85,11 @@ The project's own rows for the chopped mode, with `chclk` at 2 MHz, and for the 
 | Power-down current at 125 C with chclk running | at most 1000 nA | 346 nA | ff_hot |
 | Output noise, 1 Hz to 10 MHz, chclk held | at most 88 uVrms | 79.1 uVrms | ff_hot |
 | Supply rejection at 1 MHz, vdd and vddo together | at least 36.3 dB | 41.5 dB | ss_hot |
-| Model against transistors at ss_cold; at ff_hot | at most 15 % | 6.9 %; 12.2 % | ss_cold; ff_hot |
+| Model against transistors at ss_cold; at ff_hot, the worse of the step up and the step down | at most 15 % | 3.1 %; 4.6 % (run of 2921a22) | ss_cold; ff_hot |
 
 The chopped mean misses at ff_hot because the threshold spread of the cascodes, which no chopper encloses, reaches the output through the mirrors' output conductance. The ripple misses because the loop follows the chopped offset, and the stage's unchopped offset has a sigma of 2.7 mV over the samples. Both rows have three recorded attempts on the high-gain stage in `doc/attempts/`, and the design notes explain each cause. `signoff/pending` also lists the plan's 3 mV budget for `gp - dp`, which the stage does not meet, two misses at the crossings and the blocks that are not drawn yet.
 
-Outside CI, the `loop` bench at the 66 crossings of `benches/crossings.toml` (commit 440a5bb, before the test-bus buffers were enlarged) reads the phase margin at 40.9 to 49.7 deg at six crossings (fast PMOS, cold or room temperature, passives high) and the DC loop gain at 67.9 and 68.9 dB at fs, 1.62 V, 125 C. A compensation that lifts the six crossings above 60 deg moves the model row past 15 % at tt, and a wider CHT that lifts the DC gain raises the chopped mean at ff_hot, so both cases are listed in `signoff/pending` with their records. Start-up with `chclk` running, which missed at eight crossings at 1.98 V on commit 5b7439b, reads 0.99 to 1.63 us there since the clock block's CHO and CHT drivers were made smaller (commit 440a5bb). `make crossings` was last run whole on commit 5b7439b, and `make cload` on the same commit (28 pF keeps 50 deg at the sign-off corners). `make iq-spread` was last run before the first stage was chopped.
+Outside CI, the `loop` bench at the 66 crossings of `benches/crossings.toml` (commit 440a5bb, before the test-bus buffers were enlarged) reads the phase margin at 40.9 to 49.7 deg at six crossings (fast PMOS, cold or room temperature, passives high) and the DC loop gain at 67.9 and 68.9 dB at fs, 1.62 V, 125 C. A compensation that lifts the six crossings above 60 deg moved the model row past 15 % at tt with the two-pole model of that time (the present model has not been run with it), and a wider CHT that lifts the DC gain raises the chopped mean at ff_hot, so both cases are listed in `signoff/pending` with their records. Start-up with `chclk` running, which missed at eight crossings at 1.98 V on commit 5b7439b, reads 0.99 to 1.63 us there since the clock block's CHO and CHT drivers were made smaller (commit 440a5bb). `make crossings` was last run whole on commit 5b7439b, and `make cload` on the same commit (28 pF keeps 50 deg at the sign-off corners). `make iq-spread` was last run before the first stage was chopped.
 
 ## Using it
 
@@ -137,8 +137,8 @@ You need the sign-off command `signoff`, which is installed on the project's mac
 | `rtl/` | the test register `tfb_testreg` in SystemVerilog |
 | `model/` | the real-number model `tfb_buffer_model` in SystemVerilog |
 | `flow/` | the OpenROAD flow's design configuration, constraints and the route and slack scripts for the test register |
-| `benches/` | ngspice testbenches, the shared tester pins, the measurement scripts (THD, start-up and step settling), the test-mode measurement shared by both test-mode decks, the model bench, the register's Icarus bench, the flow script, the header leakage deck and the crossings run with its configuration |
+| `benches/` | ngspice testbenches, the shared tester pins, the measurement scripts (THD, start-up and step settling), the model bench's loop fit, the test-mode measurement shared by both test-mode decks, the model bench, the register's Icarus bench, the flow script, the header leakage deck and the crossings run with its configuration |
 | `layout/` | the klayout.db script that draws `tfb_core` |
 | `signoff/` | configurations, the locked limits and the pending list |
-| `tests/` | tests of the measurement scripts, the model bench, the model's chopper (with its Icarus bench in `tests/cases/`), the crossings script and the netlist rules, and the planted faults |
+| `tests/` | tests of the measurement scripts, the model bench and its loop fit, the model's chopper (with its Icarus bench in `tests/cases/`), the crossings script and the netlist rules, and the planted faults |
 | `doc/` | the datasheet with its plots and their script, design review findings, design notes, the records of three attempts on each open row (`doc/attempts/`), and the layout picture with the script that makes it |
