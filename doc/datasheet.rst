@@ -31,7 +31,7 @@ Pins
      - 0.8 to 1.25 V
    * - out
      - output
-     - follows ``in``; high impedance in power-down
+     - follows ``in``; high impedance in power-down while ``out`` stays within the input range. Held near vdd by another driver at 125 C, ``out`` draws current into ``in`` through the input chopper.
    * - iref
      - input
      - 10 uA reference current sunk by the buffer, not counted in its supply current
@@ -183,7 +183,7 @@ The rejection is that of vdd and vddo moving together, as they do on the chip, w
 Power-down and test modes
 -------------------------
 
-In power-down a header cuts vddo from the output PMOS, the bias mirrors are cut and both output gates are pulled off, so ``out`` floats and the buffer draws 346 nA at 125 C at worst (ff_hot), with ``chclk`` held or running. When power-down ends, ``out`` is back within 5 mV of ``in`` after 1.42 us at worst and overshoots by at most 142 mV (ff_hot, from a 1.0 V input). Power-down also resets the chopper to state A. Wait at least 2 us after a mode change before you measure.
+In power-down a header cuts vddo from the output PMOS, the bias mirrors are cut and both output gates are pulled off, so ``out`` floats and the buffer draws 346 nA at 125 C at worst (ff_hot), with ``chclk`` held or running. When power-down ends, ``out`` is back within 5 mV of ``in`` after 1.42 us at worst and rises at most 142 mV above ``in`` (ff_hot, from a 1.0 V input). Before that, ``out`` dips below ``in``, further than it rises. When the load holds ``out`` above ``in`` through power-down, ``out`` falls past ``in`` by more than 250 mV at ff_hot. Power-down also resets the chopper to state A. Wait at least 2 us after a mode change before you measure.
 
 With ``iqmon`` high a 1/20 copy of the amplifier (``tfb_replica``) follows ``in`` with nothing on its output, and a copy of its output NMOS sinks IQ/20 from ``atest``. Hold ``atest`` at 1.0 V. The replica has its own mismatch, so ``atest`` reads 80.1 to 130.1 percent of IQ/20 over 30 mismatch samples at tt. Treat it as a go or no-go check of the output stage's bias (a dead stage or a lost reference reads near zero), not as a measurement of IQ.
 
@@ -364,7 +364,7 @@ The project's own rows for the test modes run in the same sign-off run, once wit
      - at most 5 us
      - 1.42 us
      - ss_hot, load to vss, set by the register
-   * - Overshoot of ``out`` when power-down ends
+   * - Rise of ``out`` above ``in`` when power-down ends
      - at most 250 mV
      - 142 mV
      - ff_hot, set by the register

@@ -58,7 +58,7 @@ signoff's table marks the analog rows "met on the schematic" because every block
 | Test register route violations; setup and hold slack, slow and fast | 0; at least 0 ns | 0; 9.65, 9.87, 0.91, 0.24 ns | OpenROAD, sky130hd |
 | Power-down supply current at 125 C (stretch) | at most 1000 nA | 346 nA | ff_hot |
 
-The project's own rows for the test modes (static tester pins, and the register in Icarus through d_cosim) are all met: replica start 0.55 us, recovery 1.42 us, overshoot 142 mV, supply with the replica off 273 uA, mode line 6.5 ns after the latch edge, atest 80.1 to 130.1 % of IQ/20 over 30 samples at tt and 97 to 109 % with the register, and read-back of `gp - gn` on the test bus 0.04 to 1.96 mV over 30 samples at tt (0.75 mV at most with the register at every corner, without mismatch).
+The project's own rows for the test modes (static tester pins, and the register in Icarus through d_cosim) are all met: replica start 0.55 us, recovery 1.42 us, rise of out above in when power-down ends 142 mV, supply with the replica off 273 uA, mode line 6.5 ns after the latch edge, atest 80.1 to 130.1 % of IQ/20 over 30 samples at tt and 97 to 109 % with the register, and read-back of `gp - gn` on the test bus 0.04 to 1.96 mV over 30 samples at tt (0.75 mV at most with the register at every corner, without mismatch).
 
 The project's own rows for the chopped mode, with `chclk` at 2 MHz, and for the model at the other corners:
 
@@ -120,7 +120,7 @@ You need the sign-off command `signoff`, which is installed on the project's mac
 | in | input | 0.8 to 1.25 V |
 | out | output | load 5 kOhm parallel with 20 pF |
 | iref | input | 10 uA reference current sunk by the buffer, not counted in the supply current |
-| pd | input | power-down, active high, output high impedance |
+| pd | input | power-down, active high; out is high impedance while it stays within the input range. Held near vdd by another driver at 125 C, out draws current into in through the input chopper |
 | iqmon | input | enables tfb_replica and connects its output NMOS copy (IQ/20) to atest |
 | vgmon | input | drives tbus_p and tbus_n with the voltages of gp and gn through a buffer each |
 | atest | analog | replica current IQ/20 at zero output current, sunk from the tester, whatever the load on out |
