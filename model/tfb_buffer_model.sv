@@ -91,9 +91,8 @@ module tfb_buffer_model #(
 
   // delay line of the loop, up to 100 ns
   localparam int DELAY_MAX = 2000;
-  localparam int DELAY_STEPS = $rtoi(DELAY_NS / TIME_STEP_NS + 0.5) < 1 ? 1
-                             : ($rtoi(DELAY_NS / TIME_STEP_NS + 0.5) > DELAY_MAX ? DELAY_MAX
-                             : $rtoi(DELAY_NS / TIME_STEP_NS + 0.5));
+  localparam int DELAY_ROUNDED = $rtoi(DELAY_NS / TIME_STEP_NS + 0.5);
+  localparam int DELAY_STEPS = DELAY_ROUNDED < 1 ? 1 : (DELAY_ROUNDED > DELAY_MAX ? DELAY_MAX : DELAY_ROUNDED);
   localparam real SOURCE_TAU = SOURCE_OHM * IN_CAP_F;
 
   real in_pin;
